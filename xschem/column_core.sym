@@ -132,3 +132,54 @@ T {HOLD} -125 356 0 0 0.2 0.2 {}
 B 5 -152.5 377.5 -147.5 382.5 {name=COL dir=out}
 L 7 -150 380 -130 380 {}
 T {COL} -125 376 0 0 0.2 0.2 {}
+B 5 147.5 -402.5 152.5 -397.5 {name=ON0 dir=in}
+L 7 130 -400 150 -400 {}
+T {ON0} 125 -404 0 1 0.2 0.2 {}
+B 5 147.5 -362.5 152.5 -357.5 {name=ON1 dir=in}
+L 7 130 -360 150 -360 {}
+T {ON1} 125 -364 0 1 0.2 0.2 {}
+B 5 147.5 -322.5 152.5 -317.5 {name=ON2 dir=in}
+L 7 130 -320 150 -320 {}
+T {ON2} 125 -324 0 1 0.2 0.2 {}
+B 5 147.5 -282.5 152.5 -277.5 {name=ON3 dir=in}
+L 7 130 -280 150 -280 {}
+T {ON3} 125 -284 0 1 0.2 0.2 {}
+B 5 147.5 -242.5 152.5 -237.5 {name=ON4 dir=in}
+L 7 130 -240 150 -240 {}
+T {ON4} 125 -244 0 1 0.2 0.2 {}
+B 5 147.5 -202.5 152.5 -197.5 {name=ON5 dir=in}
+L 7 130 -200 150 -200 {}
+T {ON5} 125 -204 0 1 0.2 0.2 {}
+B 5 147.5 -162.5 152.5 -157.5 {name=ON6 dir=in}
+L 7 130 -160 150 -160 {}
+T {ON6} 125 -164 0 1 0.2 0.2 {}
+B 5 147.5 -122.5 152.5 -117.5 {name=ON7 dir=in}
+L 7 130 -120 150 -120 {}
+T {ON7} 125 -124 0 1 0.2 0.2 {}
+B 5 147.5 -82.5 152.5 -77.5 {name=ON8 dir=in}
+L 7 130 -80 150 -80 {}
+T {ON8} 125 -84 0 1 0.2 0.2 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=ON9 dir=in}
+L 7 130 -40 150 -40 {}
+T {ON9} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=ON10 dir=in}
+L 7 130 0 150 0 {}
+T {ON10} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=ON11 dir=in}
+L 7 130 40 150 40 {}
+T {ON11} 125 36 0 1 0.2 0.2 {}
+B 5 147.5 77.5 152.5 82.5 {name=ON12 dir=in}
+L 7 130 80 150 80 {}
+T {ON12} 125 76 0 1 0.2 0.2 {}
+B 5 147.5 117.5 152.5 122.5 {name=ON13 dir=in}
+L 7 130 120 150 120 {}
+T {ON13} 125 116 0 1 0.2 0.2 {}
+B 5 147.5 157.5 152.5 162.5 {name=ON14 dir=in}
+L 7 130 160 150 160 {}
+T {ON14} 125 156 0 1 0.2 0.2 {}
+B 5 147.5 197.5 152.5 202.5 {name=ON15 dir=in}
+L 7 130 200 150 200 {}
+T {ON15} 125 196 0 1 0.2 0.2 {}
+B 5 147.5 237.5 152.5 242.5 {name=ON16 dir=in}
+L 7 130 240 150 240 {}
+T {ON16} 125 236 0 1 0.2 0.2 {}

@@ -7,9 +7,9 @@ V {}
 S {}
 E {}
 L 4 -130 -420 130 -420 {}
-L 4 -130 420 130 420 {}
-L 4 -130 -420 -130 420 {}
-L 4 130 -420 130 420 {}
+L 4 -130 940 130 940 {}
+L 4 -130 -420 -130 940 {}
+L 4 130 -420 130 940 {}
 T {@symname} -60 -450 0 0 0.3 0.3 {}
 T {@name} 135 -440 0 0 0.2 0.2 {}
 B 5 -152.5 -402.5 -147.5 -397.5 {name=VDD dir=inout}
@@ -123,3 +123,54 @@ T {SEL15} 125 196 0 1 0.2 0.2 {}
 B 5 147.5 237.5 152.5 242.5 {name=SEL16 dir=out}
 L 7 130 240 150 240 {}
 T {SEL16} 125 236 0 1 0.2 0.2 {}
+B 5 147.5 277.5 152.5 282.5 {name=ON0 dir=out}
+L 7 130 280 150 280 {}
+T {ON0} 125 276 0 1 0.2 0.2 {}
+B 5 147.5 317.5 152.5 322.5 {name=ON1 dir=out}
+L 7 130 320 150 320 {}
+T {ON1} 125 316 0 1 0.2 0.2 {}
+B 5 147.5 357.5 152.5 362.5 {name=ON2 dir=out}
+L 7 130 360 150 360 {}
+T {ON2} 125 356 0 1 0.2 0.2 {}
+B 5 147.5 397.5 152.5 402.5 {name=ON3 dir=out}
+L 7 130 400 150 400 {}
+T {ON3} 125 396 0 1 0.2 0.2 {}
+B 5 147.5 437.5 152.5 442.5 {name=ON4 dir=out}
+L 7 130 440 150 440 {}
+T {ON4} 125 436 0 1 0.2 0.2 {}
+B 5 147.5 477.5 152.5 482.5 {name=ON5 dir=out}
+L 7 130 480 150 480 {}
+T {ON5} 125 476 0 1 0.2 0.2 {}
+B 5 147.5 517.5 152.5 522.5 {name=ON6 dir=out}
+L 7 130 520 150 520 {}
+T {ON6} 125 516 0 1 0.2 0.2 {}
+B 5 147.5 557.5 152.5 562.5 {name=ON7 dir=out}
+L 7 130 560 150 560 {}
+T {ON7} 125 556 0 1 0.2 0.2 {}
+B 5 147.5 597.5 152.5 602.5 {name=ON8 dir=out}
+L 7 130 600 150 600 {}
+T {ON8} 125 596 0 1 0.2 0.2 {}
+B 5 147.5 637.5 152.5 642.5 {name=ON9 dir=out}
+L 7 130 640 150 640 {}
+T {ON9} 125 636 0 1 0.2 0.2 {}
+B 5 147.5 677.5 152.5 682.5 {name=ON10 dir=out}
+L 7 130 680 150 680 {}
+T {ON10} 125 676 0 1 0.2 0.2 {}
+B 5 147.5 717.5 152.5 722.5 {name=ON11 dir=out}
+L 7 130 720 150 720 {}
+T {ON11} 125 716 0 1 0.2 0.2 {}
+B 5 147.5 757.5 152.5 762.5 {name=ON12 dir=out}
+L 7 130 760 150 760 {}
+T {ON12} 125 756 0 1 0.2 0.2 {}
+B 5 147.5 797.5 152.5 802.5 {name=ON13 dir=out}
+L 7 130 800 150 800 {}
+T {ON13} 125 796 0 1 0.2 0.2 {}
+B 5 147.5 837.5 152.5 842.5 {name=ON14 dir=out}
+L 7 130 840 150 840 {}
+T {ON14} 125 836 0 1 0.2 0.2 {}
+B 5 147.5 877.5 152.5 882.5 {name=ON15 dir=out}
+L 7 130 880 150 880 {}
+T {ON15} 125 876 0 1 0.2 0.2 {}
+B 5 147.5 917.5 152.5 922.5 {name=ON16 dir=out}
+L 7 130 920 150 920 {}
+T {ON16} 125 916 0 1 0.2 0.2 {}

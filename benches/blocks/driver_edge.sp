@@ -48,105 +48,141 @@ xv1      V1       V1   VDD  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.5  nf=1
 vcol     COL      0    0.9
 xm1_0  X0   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_0  COL  SEL0   X0   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_0  COL  SEL0   X0   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw0     SEL0    0  10f
 
 xm1_1  X1   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_1  COL  SEL1   X1   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_1  COL  SEL1   X1   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw1     SEL1    0  10f
 
 xm1_2  X2   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_2  COL  SEL2   X2   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_2  COL  SEL2   X2   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw2     SEL2    0  10f
 
 xm1_3  X3   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_3  COL  SEL3   X3   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_3  COL  SEL3   X3   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw3     SEL3    0  10f
 
 xm1_4  X4   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_4  COL  SEL4   X4   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_4  COL  SEL4   X4   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw4     SEL4    0  10f
 
 xm1_5  X5   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_5  COL  SEL5   X5   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_5  COL  SEL5   X5   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw5     SEL5    0  10f
 
 xm1_6  X6   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_6  COL  SEL6   X6   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_6  COL  SEL6   X6   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw6     SEL6    0  10f
 
 xm1_7  X7   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_7  COL  SEL7   X7   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_7  COL  SEL7   X7   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw7     SEL7    0  10f
 
 xm1_8  X8   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_8  COL  SEL8   X8   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_8  COL  SEL8   X8   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw8     SEL8    0  10f
 
 xm1_9  X9   V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_9  COL  SEL9   X9   VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_9  COL  SEL9   X9   VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw9     SEL9    0  10f
 
 xm1_10 X10  V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_10 COL  SEL10  X10  VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_10 COL  SEL10  X10  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw10    SEL10   0  10f
 
 xm1_11 X11  V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_11 COL  SEL11  X11  VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_11 COL  SEL11  X11  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw11    SEL11   0  10f
 
 xm1_12 X12  V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_12 COL  SEL12  X12  VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_12 COL  SEL12  X12  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw12    SEL12   0  10f
 
 xm1_13 X13  V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_13 COL  SEL13  X13  VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_13 COL  SEL13  X13  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw13    SEL13   0  10f
 
 xm1_14 X14  V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_14 COL  SEL14  X14  VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_14 COL  SEL14  X14  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw14    SEL14   0  10f
 
 xm1_15 X15  V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_15 COL  SEL15  X15  VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_15 COL  SEL15  X15  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw15    SEL15   0  10f
 
 xm1_16 X16  V1     VDD  VDD  sky130_fd_pr__pfet_01v8  W=400 L=0.5  nf=20
 +        ad=58    as=63.8  pd=405.8 ps=446.4
-xm2_16 COL  SEL16  X16  VDD  sky130_fd_pr__pfet_01v8  W=10  L=0.15 nf=2
-+        ad=1.45  as=2.9   pd=10.58 ps=21.16
+xm2_16 COL  SEL16  X16  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
++        ad=2.9   as=5.8   pd=21.16 ps=42.32
 cw16    SEL16   0  10f
+
+* ---- select-step cancelling devices on ON ------------------------------------
+xcp0   ON0   V1 ON0   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn0   ON0   V1 ON0   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp1   ON1   V1 ON1   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn1   ON1   V1 ON1   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp2   ON2   V1 ON2   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn2   ON2   V1 ON2   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp3   ON3   V1 ON3   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn3   ON3   V1 ON3   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp4   ON4   V1 ON4   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn4   ON4   V1 ON4   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp5   ON5   V1 ON5   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn5   ON5   V1 ON5   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp6   ON6   V1 ON6   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn6   ON6   V1 ON6   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp7   ON7   V1 ON7   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn7   ON7   V1 ON7   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp8   ON8   V1 ON8   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn8   ON8   V1 ON8   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp9   ON9   V1 ON9   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn9   ON9   V1 ON9   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp10  ON10  V1 ON10  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn10  ON10  V1 ON10  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp11  ON11  V1 ON11  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn11  ON11  V1 ON11  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp12  ON12  V1 ON12  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn12  ON12  V1 ON12  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp13  ON13  V1 ON13  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn13  ON13  V1 ON13  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp14  ON14  V1 ON14  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn14  ON14  V1 ON14  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp15  ON15  V1 ON15  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn15  ON15  V1 ON15  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp16  ON16  V1 ON16  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
+xcn16  ON16  V1 ON16  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
 
 * ---- row drivers ------------------------------------------------------------
 xdut     VDDR 0 V0
@@ -154,6 +190,8 @@ xdut     VDDR 0 V0
 +        SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16
 +        SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
 +        SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16
++        ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8
++        ON9 ON10 ON11 ON12 ON13 ON14 ON15 ON16
 +        row_driver
 
 .control
