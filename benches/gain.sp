@@ -1,6 +1,6 @@
 * gain: stop-mode gain of row 8 at 1 kHz through the electrode model
 * ----------------------------------------------------------------------------
-* gain.sp: stop-mode gain of row 8 at 1 kHz
+* gain.sp: stop-mode gain of row 8 at 1 kHz, two gate states
 * ----------------------------------------------------------------------------
 
 .include ../spice/column_analog.spice
@@ -65,11 +65,44 @@ bcos qc 0 v = v(OUT) * cos(2 * 3.141592653589793 * 1k * time)
 rqs  qs 0 1meg
 rqc  qc 0 1meg
 
-.tran 0.1u 4m 0 2u
-.meas tran outsin integ v(qs) from=2m to=4m
-.meas tran outcos integ v(qc) from=2m to=4m
-.meas tran amp_mv param='1e6 * sqrt(outsin * outsin + outcos * outcos)'
-.meas tran gain_db param='20 * log10(amp_mv / 1)'
-.meas tran col_dc avg v(xdut.COL) from=2m to=4m
-.meas tran hold_v avg v(xdut.HOLD) from=2m to=4m
+.control
+set num_threads=1
+save v(qs) v(qc) v(VDD) v(xdut.COL) v(xdut.HOLD) v(xdut.xcore.gate8) v(xdut.V1)
+
+* ---- state 1: gate after the release and the select history -------------------
+tran 0.1u 4m 0 2u
+meas tran outsin integ v(qs) from=2m to=4m
+meas tran outcos integ v(qc) from=2m to=4m
+let history_db = 20 * log10(1e6 * sqrt(outsin * outsin + outcos * outcos))
+meas tran col_history_v avg v(xdut.COL) from=2m to=4m
+meas tran gate_history_v avg v(xdut.xcore.gate8) from=2m to=4m
+let supply = v(VDD)[0]
+
+* ---- state 2: gate settled at its DC level with row 8 selected ------------------
+* The operating point has row 8 selected and the window open, so the servo locks
+* on row 8 with its gate at V1; the window shuts at 1 us, before the sine's
+* first read.
+alter @vcal[pwl]   = [ 0 0 ]
+alter @vseln0[pwl] = [ 0 $&supply ]
+alter @vseln8[pwl] = [ 0 0 ]
+alter @vwin[pwl]   = [ 0 $&supply 1u $&supply 1.0005u 0 ]
+tran 0.1u 4m 0 2u
+meas tran outsin integ v(qs) from=2m to=4m
+meas tran outcos integ v(qc) from=2m to=4m
+let settled_db = 20 * log10(1e6 * sqrt(outsin * outsin + outcos * outcos))
+meas tran col_settled_v avg v(xdut.COL) from=2m to=4m
+meas tran gate_settled_v avg v(xdut.xcore.gate8) from=2m to=4m
+
+* ---- the lower of the two ------------------------------------------------------
+let history_db = tran1.history_db
+let gain_db = settled_db
+if history_db < settled_db
+  let gain_db = history_db
+end
+let gate_shift_mv = 1e3 * (tran1.gate_history_v - gate_settled_v)
+echo "history_db = $&history_db"
+echo "settled_db = $&settled_db"
+echo "gain_db = $&gain_db"
+echo "gate_shift_mv = $&gate_shift_mv"
+.endc
 .end

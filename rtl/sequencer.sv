@@ -192,24 +192,28 @@ module sequencer (
     logic       settling;
     logic       window_rise;
     logic       window_fall;
+    logic       early_select;
+    logic [16:0] sel_n_slot;
+    logic [4:0]  code_slot_reg;
+    logic        sample_slot;
 
     assign code_slot     = mode_next == RELEASE ? 5'd0 : slot_next;
     assign scanning_next = mode_next == RELOCK || mode_next == CONTINUOUS;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            sel_n       <= ~17'd1;
-            code        <= CODE_RESET;
-            sample      <= 1'b0;
+            sel_n_slot  <= ~17'd1;
+            code_slot_reg <= CODE_RESET;
+            sample_slot <= 1'b0;
             valid       <= 1'b0;
             cal_open    <= 1'b1;
             settling    <= 1'b0;
             window_rise <= 1'b0;
         end else begin
-            sel_n       <= mode_next == RELEASE ? '1 : ~(17'd1 << slot_next);
+            sel_n_slot  <= mode_next == RELEASE ? '1 : ~(17'd1 << slot_next);
             if (phase_next == 2'd0)
-                code    <= row_code[code_slot];
-            sample      <= phase_next == 2'd3;
+                code_slot_reg <= row_code[code_slot];
+            sample_slot <= phase_next == 2'd3;
             valid       <= mode_next == CONTINUOUS || mode_next == STOP;
             cal_open    <= mode_next == CALIBRATE;
             settling    <= mode_next == RELEASE && frame_next != LAST_RELEASE;
@@ -224,9 +228,25 @@ module sequencer (
     // select step in each frame instead of a fifth of it.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) window_fall <= 1'b0;
-        else          window_fall <= window_rise & sample;
+        else          window_fall <= window_rise & sample_slot;
     end
 
+    // ---- early calibration select ------------------------------------------
+    // While scanning, the calibration row and its code take over on the
+    // falling clk edge of slot 16's phase 3, just after OUT has been read
+    // (340 ns), so that row 16's step has 49 ns more to settle before the
+    // servo window. sample ends there too, because OUT no longer shows row 16.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) early_select <= 1'b0;
+        else          early_select <= slot_end && slot_count == LAST_SLOT &&
+                                      (mode == RELOCK || mode == CONTINUOUS) &&
+                                      (mode_next == RELOCK || mode_next == CONTINUOUS) &&
+                                      slot_next == 5'd0;
+    end
+
+    assign sel_n  = early_select ? ~17'd1 : sel_n_slot;
+    assign code   = early_select ? row_code[0] : code_slot_reg;
+    assign sample = sample_slot & ~early_select;
     assign win    = cal_open | (window_rise & ~window_fall);
     assign pr_cal = cal_open | settling;
     assign slot   = slot_count;

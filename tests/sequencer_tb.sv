@@ -34,14 +34,17 @@ module sequencer_tb;
     bit          watch_unknown = 1'b0;
     int          window_opens  = 0;
     realtime     last_rise, last_fall, window_rise, window_fall;
-    realtime     sel_change, code_change;
+    realtime     sel_change, code_change, fall_before_rise;
 
     sequencer dut (.*);
 
     // ---- clock and edge times ----------------------------------------------
     always #HALF clk = ~clk;
 
-    always @(posedge clk) last_rise = $realtime;
+    always @(posedge clk) begin
+        last_rise        = $realtime;
+        fall_before_rise = last_fall;
+    end
     always @(negedge clk) last_fall = $realtime;
     always @(posedge win) begin
         window_rise = $realtime;
@@ -155,7 +158,11 @@ module sequencer_tb;
         end
     endtask
 
-    task automatic check_frame(input bit expect_valid);
+    // after_scan: slot 16 of a scanned frame came just before, so the
+    // calibration row was selected early. early_at_end: this frame's slot 16
+    // hands over to a scanned slot 0.
+    task automatic check_frame(input bit expect_valid, input bit after_scan = 1'b1,
+                               input bit early_at_end = 1'b1);
         int opens;
         opens = window_opens;
         for (int row = 0; row < SLOTS; row++) begin
@@ -169,12 +176,25 @@ module sequencer_tb;
                 check(valid == expect_valid, $sformatf("slot %0d phase %0d: valid", row, phase));
                 check(win == (row == 0 && (phase == 3 || !expect_valid)),
                       $sformatf("slot %0d phase %0d: window", row, phase));
-                if (phase == 0)
+                if (phase == 0 && row == 0 && after_scan)
+                    check(sel_change == fall_before_rise, "calibration row selected at slot 16's last falling edge");
+                else if (phase == 0)
                     check(sel_change == last_rise, "select changes at the phase 0 edge");
                 else
                     check(code_change < last_rise, "code changes with the select only");
                 if (row == 0 && phase == 0 && !expect_valid)
                     check(window_rise == last_rise, "relock window opens with the slot 0 select");
+                if (row == SLOTS - 1 && phase == 3) begin
+                    @(negedge clk);
+                    #1;
+                    if (early_at_end) begin
+                        check(sel_n == selected(0) && code == expected_code[0] && slot == row,
+                              "slot 16: calibration row and code selected at the phase 3 falling edge");
+                        check(sel_change == last_fall && !sample, "slot 16: sample ends with the early select");
+                    end else begin
+                        check(sel_n == selected(row) && sample, "slot 16: held to its end before a stop");
+                    end
+                end
                 if (row == 0 && phase == 3) begin
                     if (expect_valid)
                         check(window_rise == last_rise, "window opens at the phase 3 edge of slot 0");
@@ -190,7 +210,7 @@ module sequencer_tb;
     task automatic expect_relock_and_scan();
         expect_release();
         for (int frame = 0; frame < RELOCK; frame++)
-            check_frame(1'b0);
+            check_frame(1'b0, frame > 0);
         check_frame(1'b1);
     endtask
 
@@ -284,7 +304,7 @@ module sequencer_tb;
         join
         expect_release();
         for (int frame = 0; frame < RELOCK; frame++)
-            check_frame(1'b0);
+            check_frame(1'b0, frame > 0, frame < RELOCK - 1);
         check_stopped(12, 2);
         @(negedge clk);
         stop = 1'b0;

@@ -40,6 +40,10 @@ PLANTED = {
         "if (phase_next == 2'd0)",
         "if (1'b1)",
     ),
+    "calibration_row_selected_on_time": (
+        "assign sel_n  = early_select ? ~17'd1 : sel_n_slot;",
+        "assign sel_n  = sel_n_slot;",
+    ),
     "single_flop_synchroniser": (
         "assign cal_request  = cal_sync[1];",
         "assign cal_request  = cal_sync[0];",
