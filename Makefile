@@ -8,7 +8,7 @@ CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buf
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_OPTS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl sim trim plots test pytest signoff clean
+.PHONY: all netlists rtl sim bench crossings trim trim-seeds gain-mismatch plots test pytest signoff clean
 
 all: netlists rtl
 
@@ -39,6 +39,29 @@ sim: all
 
 trim: all
 	signoff sim signoff/column.toml trim --corner tt
+
+# One bench at one corner: make bench BENCH=gain CORNER=ff_hot
+BENCH       ?= gain
+CORNER      ?= tt
+
+bench: all
+	signoff sim signoff/column.toml $(BENCH) --corner $(CORNER) --out $(BUILD)/bench/$(BENCH)_$(CORNER)
+
+# ---- longer runs, outside CI ------------------------------------------------------
+CROSSINGS       := ss_hot_low,ff_hot_low,sf,fs,tt_rc_high,tt_rc_low
+CROSSING_BENCHES:= bias_op v0_reg pseudo_r prbias_ramp driver_edge select_step dac_lsb servo_loop hold_drift buffer_ac gain
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+crossings: all
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+
+# production trim over 50 mismatch seeds at tt, counting row codes at 0 or 31
+trim-seeds: all
+	signoff sim crossings/crossings.toml trim_codes --corner tt --samples 50 -j 4 --out $(BUILD)/trim_seeds
+
+# every row's gain under mismatch at ff_hot, five seeds
+gain-mismatch: all
+	signoff sim signoff/column.toml gainspread --corner ff_hot --samples 5 -j 4 --out $(BUILD)/gain_mismatch
 
 # The datasheet's PNG plots, from the waveforms of the last signoff run.
 plots:

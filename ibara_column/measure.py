@@ -15,6 +15,7 @@ RELOCK_FRAMES = 8
 READ_NS = 340.0
 GAIN_DB_MIN = 40.0
 LEAK_MAX = 0.01
+FRAME_S = SLOTS * 4 / 10.24e6
 
 
 class MeasureError(RuntimeError):
@@ -94,6 +95,13 @@ def frame_before(whole, time):
 
 
 # ---- scan verdict ------------------------------------------------------------------
+
+def step_frames(whole, step_time, after_frames):
+    """The last whole frame before a step and the first one that starts after_frames frames past it."""
+    if after_frames < 0:
+        raise MeasureError(f"a comparison cannot come {after_frames} frames after its step")
+    return frame_before(whole, step_time), frame_after(whole, step_time + after_frames * FRAME_S)
+
 
 def scan_verdict(before, after, steps_mv, gain_db_min=GAIN_DB_MIN, leak_max=LEAK_MAX):
     """Rows that pass in one step phase.
@@ -246,6 +254,8 @@ def main(argv=None):
     scan.add_argument("--vdd", type=float, required=True)
     scan.add_argument("--even-at", type=float, required=True, help="time of the even-row steps (s)")
     scan.add_argument("--odd-at", type=float, required=True, help="time of the odd-row steps (s)")
+    scan.add_argument("--after-frames", type=int, required=True,
+                      help="frames between a step and the frame compared, so that the servo has acted")
     modes = sub.add_parser("modes", help="passed checks of the modes bench")
     modes.add_argument("waves", help="wrdata file: out, col, slot0 to slot4, valid, cal, win, selected")
     modes.add_argument("--vdd", type=float, required=True)
@@ -269,11 +279,11 @@ def main(argv=None):
             raise MeasureError("valid is low during the recorded scan")
         even = {row: (1.0 if row % 4 == 2 else -1.0) for row in range(2, SLOTS, 2)}
         odd = {row: (1.0 if row % 4 == 1 else -1.0) for row in range(1, SLOTS, 2)}
-        # each phase compares the last whole frame before its step with the first one after it
-        gains_even, leak_even, pass_even = scan_verdict(frame_before(whole, args.even_at),
-                                                        frame_after(whole, args.even_at), even)
-        gains_odd, leak_odd, pass_odd = scan_verdict(frame_before(whole, args.odd_at),
-                                                     frame_after(whole, args.odd_at), odd)
+        # The servo integrates whatever of a step reaches its window into every slot,
+        # so each phase is compared once the servo has acted, after_frames later.
+        gains_even, leak_even, pass_even = scan_verdict(*step_frames(whole, args.even_at, args.after_frames),
+                                                        even)
+        gains_odd, leak_odd, pass_odd = scan_verdict(*step_frames(whole, args.odd_at, args.after_frames), odd)
     except MeasureError as error:
         print(f"scan measurement failed: {error}", file=sys.stderr)
         return 1

@@ -42,7 +42,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset noref
 
 def run(deck, folder, name):
     """Run one deck in batch mode and return its log. Any error raises SimulationError."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)

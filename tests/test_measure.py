@@ -53,6 +53,28 @@ def test_frames_before_and_after_a_step():
         measure.frame_after(whole, 10 * 17 * SLOT)
 
 
+def test_step_frames_wait_for_the_servo():
+    # Row 2 steps by 0.2 V in frame 2, and the servo carries 3% of it into every
+    # other slot over the frames after, 1/8 of the remainder each frame.
+    def level(frame, slot):
+        after = max(frame - 2, 0)
+        if slot == 2:
+            return 0.9 + (0.2 if frame >= 2 else 0.0)
+        return 0.9 + 0.006 * (1 - (7 / 8) ** after)
+    time, out, bits = scan_record(30, level, step=5e-9)
+    whole = measure.frames(measure.slot_reads(time, out, measure.decode_slots(time, bits, VDD)))
+    step = 2 * 17 * SLOT + 100e-9
+    _, soon_leak, soon = measure.scan_verdict(*measure.step_frames(whole, step, 0), {2: 1.0})
+    _, late_leak, late = measure.scan_verdict(*measure.step_frames(whole, step, 24), {2: 1.0})
+    assert soon_leak == pytest.approx(0.006 * (1 - 7 / 8) / 0.2, rel=0.05)
+    assert late_leak == pytest.approx(0.006 * (1 - (7 / 8) ** 25) / 0.2, rel=0.05)
+    assert list(soon) == [2] and not late
+    with pytest.raises(MeasureError):
+        measure.step_frames(whole, step, -1)
+    with pytest.raises(MeasureError):
+        measure.step_frames(whole, step, 40)
+
+
 # ---- scan verdict ------------------------------------------------------------------
 
 def frames_with(changes):
@@ -108,7 +130,7 @@ def test_garbled_waveform_file_fails(tmp_path):
 
 
 def test_scan_command_fails_on_missing_file(tmp_path, capsys):
-    assert measure.main(["scan", str(tmp_path / "none.txt"), "--vdd", "1.8", "--even-at", "1e-6",
+    assert measure.main(["scan", str(tmp_path / "none.txt"), "--vdd", "1.8", "--even-at", "1e-6", "--after-frames", "24",
                          "--odd-at", "2e-6"]) == 1
     assert "rows_ok" not in capsys.readouterr().out
 
