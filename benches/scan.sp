@@ -40,23 +40,23 @@ vrow2  stop_row2 0 0
 vrow3  stop_row3 0 0
 vrow4  stop_row4 0 0
 
-* ---- electrodes: +-1 mV on even rows at 120 us, on odd rows at 293 us -------------------
-vs1  S1  0 pwl(0 0 293u 0 293.1u 1m)
-vs2  S2  0 pwl(0 0 120u 0 120.1u 1m)
-vs3  S3  0 pwl(0 0 293u 0 293.1u -1m)
-vs4  S4  0 pwl(0 0 120u 0 120.1u -1m)
-vs5  S5  0 pwl(0 0 293u 0 293.1u 1m)
-vs6  S6  0 pwl(0 0 120u 0 120.1u 1m)
-vs7  S7  0 pwl(0 0 293u 0 293.1u -1m)
-vs8  S8  0 pwl(0 0 120u 0 120.1u -1m)
-vs9  S9  0 pwl(0 0 293u 0 293.1u 1m)
-vs10 S10 0 pwl(0 0 120u 0 120.1u 1m)
-vs11 S11 0 pwl(0 0 293u 0 293.1u -1m)
-vs12 S12 0 pwl(0 0 120u 0 120.1u -1m)
-vs13 S13 0 pwl(0 0 293u 0 293.1u 1m)
-vs14 S14 0 pwl(0 0 120u 0 120.1u 1m)
-vs15 S15 0 pwl(0 0 293u 0 293.1u -1m)
-vs16 S16 0 pwl(0 0 120u 0 120.1u -1m)
+* ---- electrodes: +-1 mV on even rows at 125 us, on odd rows at 298 us -------------------
+vs1  S1  0 pwl(0 0 298u 0 298.1u 1m)
+vs2  S2  0 pwl(0 0 125u 0 125.1u 1m)
+vs3  S3  0 pwl(0 0 298u 0 298.1u -1m)
+vs4  S4  0 pwl(0 0 125u 0 125.1u -1m)
+vs5  S5  0 pwl(0 0 298u 0 298.1u 1m)
+vs6  S6  0 pwl(0 0 125u 0 125.1u 1m)
+vs7  S7  0 pwl(0 0 298u 0 298.1u -1m)
+vs8  S8  0 pwl(0 0 125u 0 125.1u -1m)
+vs9  S9  0 pwl(0 0 298u 0 298.1u 1m)
+vs10 S10 0 pwl(0 0 125u 0 125.1u 1m)
+vs11 S11 0 pwl(0 0 298u 0 298.1u -1m)
+vs12 S12 0 pwl(0 0 125u 0 125.1u -1m)
+vs13 S13 0 pwl(0 0 298u 0 298.1u 1m)
+vs14 S14 0 pwl(0 0 125u 0 125.1u 1m)
+vs15 S15 0 pwl(0 0 298u 0 298.1u -1m)
+vs16 S16 0 pwl(0 0 125u 0 125.1u -1m)
 xe1  S1  IN1  electrode
 xe2  S2  IN2  electrode
 xe3  S3  IN3  electrode
@@ -84,7 +84,7 @@ cload OUT 0 2p
 
 .control
 save v(OUT) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid)
-tran 2n 466u 112.5u 5n
+tran 2n 471u 112.5u 5n
 rusage time
 linearize v(OUT) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid)
 wrdata scan_waves.txt v(OUT) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid)
