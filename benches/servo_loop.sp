@@ -9,7 +9,7 @@ iref     VDD      IREF 5u
 vcms     VCMS     0  0.9
 rvcm     VCMS     VCM  10k
 vwin     WIN      0  pwl(0 {vdd}  100n {vdd}  100.5n 0  1000n 0  1000.5n {vdd}
-+                        1600n {vdd}  1600.5n 0)
++                        1600n {vdd}  1600.5n 0  2293n 0  2293.5n {vdd}  2342n {vdd}  2342.5n 0)
 
 * ---- calibration row selected, code 16, pseudo-resistors high ------------------
 vcal     CAL      0  0
@@ -68,8 +68,10 @@ cload   OUT 0 2p
 * ---- loop break at HOLD -----------------------------------------------------
 * HOLD is the servo side and HOLD_LEG the column side. Both sources are zero
 * at DC, so the operating point is the locked loop. The voltage and current
-* injections are combined after the two ac runs (Middlebrook).
-vinj     HOLD_INJ HOLD      dc 0  ac 1
+* injections are combined after the two ac runs (Middlebrook). In the transient
+* vinj steps the leg's gate by 5 mV with the window shut, and one 49 ns window
+* of continuous scan then takes back its share.
+vinj     HOLD_INJ HOLD      dc 0  ac 1  pwl(0 0  2000n 0  2000.5n 5m)
 vsense   HOLD_INJ HOLD_LEG  dc 0
 iinj     0        HOLD_INJ  dc 0  ac 0
 
@@ -110,7 +112,7 @@ echo "pm_deg = $&pm_deg"
 
 * ---- hold steps at the window edges -----------------------------------------
 alter iinj acmag = 0
-tran 0.1n 2u
+tran 0.1n 2.6u
 meas tran hold_open_end_v   find v(hold) at = 99n
 meas tran hold_closed_v     find v(hold) at = 200n
 meas tran hold_closed_end_v find v(hold) at = 999n
@@ -123,6 +125,14 @@ let hold_reclose_step_mv = (hold_reclosed_v - hold_locked_v) * 1e3
 echo "hold_close_step_mv = $&hold_close_step_mv"
 echo "hold_open_step_mv = $&hold_open_step_mv"
 echo "hold_reclose_step_mv = $&hold_reclose_step_mv"
+
+* ---- correction in one window -------------------------------------------------
+* The step divides between C_H and the leg's gate, so the error left before the
+* window is measured from the lock.
+meas tran hold_before_v find v(hold) at = 2290n
+meas tran hold_after_v  find v(hold) at = 2500n
+let correction = (hold_before_v - hold_after_v) / (hold_before_v - hold_locked_v + 5m)
+echo "correction = $&correction"
 .endc
 
 .end
