@@ -3,9 +3,14 @@
 * lowcorner.sp: high-pass corner of row 8 in stop mode
 * ----------------------------------------------------------------------------
 
+* The pseudo-resistors and C_H set the DC levels here, not ngspice's junction
+* gmin. 1e-16 S is the lowest gmin at which the stop-mode operating point still
+* converges at ss_cold.
+.option gmin=1e-16
+
 .include common/held_rows.spice
 
-* ---- stop on row 8, HOLD locked on it ------------------------------------------------
+* ---- stop on row 8, window open for the lock ------------------------------------------
 vseln8  SELN8  0 0
 vwin    WIN    0 {vdd}
 vcal    CAL    0 0
@@ -51,8 +56,65 @@ vs14 S14 0 0
 vs15 S15 0 0
 vs16 S16 0 0
 
+* ---- R0 probe on row 8's gate -------------------------------------------------------
+iprobe  0 xcore.gate8 dc 0 ac 0
+
 .control
-ac dec 20 1m 10k
+set num_threads=1
+save v(OUT) v(HOLD) v(HOLD_SET) v(COL) v(xcore.gate8) v(V1)
+
+* ---- lock with the window open, then shut it ------------------------------------------
+* With the window shut, the switch junctions' leakage through 1e15 Ohm would pull
+* HOLD well away from the lock, so vhold is moved by secant steps until HOLD sits
+* within 0.1 mV of it. The leakage into HOLD is then 1 fA for each volt across
+* the resistor.
+op
+let lock = v(HOLD)
+set lock = "$&lock"
+alter vwin dc = 0
+alter vhold dc = $lock
+op
+let error = v(HOLD) - $lock
+set v_a = "$lock"
+set e_a = "$&error"
+let guess = ($lock) - (error)
+set v_b = "$&guess"
+repeat 8
+  alter vhold dc = $v_b
+  op
+  let error = v(HOLD) - $lock
+  set e_b = "$&error"
+  if abs(error) < 0.1e-3
+    break
+  end
+  let guess = ($v_b) - ($e_b) * (($v_b) - ($v_a)) / (($e_b) - ($e_a))
+  set v_a = "$v_b"
+  set e_a = "$e_b"
+  set v_b = "$&guess"
+end
+let hold_error_mv = 1e3 * (v(HOLD) - $lock)
+let hold_leak_fa = v(HOLD) - v(HOLD_SET)
+let col_v = v(COL)
+let gate8 = v(xcore.gate8)
+set gate8 = "$&gate8"
+echo "hold_lock_v = $lock"
+echo "hold_error_mv = $&hold_error_mv"
+echo "hold_leak_fa = $&hold_leak_fa"
+echo "col_v = $&col_v"
+
+* ---- R0 of row 8 -----------------------------------------------------------------------
+* The probe current into the gate is the limit of a DC perturbation: two operating
+* points resolve a gate of thousands of TOhm only to the solver's tolerance, near
+* 1 mV, so the gate's impedance is read at 1 pHz instead. It holds M0's channel
+* and its junction in parallel, and gmin's 1e4 TOhm.
+alter iprobe acmag = 1
+ac dec 1 1e-12 1e-11
+let r0_tohm = real(v(xcore.gate8)[0]) / 1e12
+echo "r0_tohm = $&r0_tohm"
+alter iprobe acmag = 0
+
+* ---- high-pass corner --------------------------------------------------------------------
+ac dec 20 1e-10 10k
 meas ac midband_db find vdb(OUT) at=1k
 let corner_db = midband_db - 3
 meas ac fl_hz when vdb(OUT)=$&corner_db rise=1

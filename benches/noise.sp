@@ -3,9 +3,14 @@
 * noise.sp: stop-mode noise of row 8, a .noise estimate
 * ----------------------------------------------------------------------------
 
+* The pseudo-resistors and C_H set the DC levels here, not ngspice's junction
+* gmin. 1e-16 S is the lowest gmin at which the stop-mode operating point still
+* converges at ss_cold.
+.option gmin=1e-16
+
 .include common/held_rows.spice
 
-* ---- stop on row 8, HOLD locked on it ------------------------------------------------
+* ---- stop on row 8, window open for the lock ------------------------------------------
 vseln8  SELN8  0 0
 vwin    WIN    0 {vdd}
 vcal    CAL    0 0
@@ -53,12 +58,53 @@ vs16 S16 0 0
 
 * ngspice has no periodic noise analysis and its devices are silent in a
 * transient, so the figure is a .noise estimate on the stop-mode operating point.
-* Sampling noise of the hold capacitor is not in it.
-.noise v(OUT) vs8 dec 20 10 10k 1
+* The kT/C noise that the last window sampled onto C_H, with the OTA noise sampled
+* alongside it, is frozen in a stop and so is absent here; the model's
+* continuous-mode estimate carries it.
 
 .control
-run
-setplot noise2
+set num_threads=1
+
+* ---- lock with the window open, then shut it ------------------------------------------
+* With the window shut, the switch junctions' leakage through 1e15 Ohm would pull
+* HOLD well away from the lock, so vhold is moved by secant steps until HOLD sits
+* within 0.1 mV of it. The leakage into HOLD is then 1 fA for each volt across
+* the resistor.
+op
+let lock = v(HOLD)
+set lock = "$&lock"
+alter vwin dc = 0
+alter vhold dc = $lock
+op
+let error = v(HOLD) - $lock
+set v_a = "$lock"
+set e_a = "$&error"
+let guess = ($lock) - (error)
+set v_b = "$&guess"
+repeat 8
+  alter vhold dc = $v_b
+  op
+  let error = v(HOLD) - $lock
+  set e_b = "$&error"
+  if abs(error) < 0.1e-3
+    break
+  end
+  let guess = ($v_b) - ($e_b) * (($v_b) - ($v_a)) / (($e_b) - ($e_a))
+  set v_a = "$v_b"
+  set e_a = "$e_b"
+  set v_b = "$&guess"
+end
+let hold_error_mv = 1e3 * (v(HOLD) - $lock)
+let hold_leak_fa = v(HOLD) - v(HOLD_SET)
+let col_v = v(COL)
+echo "hold_lock_v = $lock"
+echo "hold_error_mv = $&hold_error_mv"
+echo "hold_leak_fa = $&hold_leak_fa"
+echo "col_v = $&col_v"
+
+* ---- noise from 10 Hz to 10 kHz -------------------------------------------------------
+* The integrated noise plot is the current one once the analysis ends.
+noise v(OUT) vs8 dec 20 10 10k 1
 let vn_uvrms = inoise_total * 1e6
 let out_uvrms = onoise_total * 1e6
 print vn_uvrms out_uvrms

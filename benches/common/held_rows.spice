@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* held_rows.spice: the column in stop mode with HOLD at its locked level
+* held_rows.spice: the column in stop mode, HOLD on the servo's own C_H
 * ----------------------------------------------------------------------------
 
 .include electrode.spice
@@ -28,20 +28,23 @@ xe14 S14 IN14 electrode
 xe15 S15 IN15 electrode
 xe16 S16 IN16 electrode
 
-* ---- the column's blocks, wired as in column_analog but for HOLD ----------------
-* The window is open, so at DC the servo locks the column with the selected row.
-* Above DC the inductor opens and the capacitor holds HOLD_LEG, as the hold
-* capacitor does in stop mode, so the servo takes no part in the response.
+* ---- the column's blocks, wired as in column_analog ----------------------------
 xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
 xprbias VDD 0 V1 CAL VPR pr_bias
 xdriver VDD 0 V0 SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 row_driver
 xcore   VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15 IN16
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16
-+ V1 VPR VBN HOLD_LEG COL column_core
++ V1 VPR VBN HOLD COL column_core
 xdac    VDD 0 COL B0 B1 B2 B3 B4 VBD VCD trim_dac
 xservo  VDD 0 COL VCM WIN HOLD VBS VBO servo
 xbuffer VDD 0 COL OUT VBB out_buffer
-lhold   HOLD     HOLD_LEG 1e9
-chold   HOLD_LEG 0        1
-cload   OUT      0        2p
+cload   OUT 0 2p
+
+* ---- HOLD's DC level ------------------------------------------------------------
+* With the window shut only the servo's C_H holds HOLD, as in a stop. A DC
+* solution still needs a level, so HOLD is tied through 1e15 Ohm to vhold, which
+* the deck sets to the lock found with the window open. The resistor's corner
+* with C_H is 16 uHz, so it leaves the small-signal response alone.
+rhold   HOLD HOLD_SET 1e15
+vhold   HOLD_SET 0    0.9
