@@ -91,7 +91,7 @@ C {lab_pin.sym} -980 370 0 0 {name=l49 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} -1020 400 0 0 {name=l50 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} -980 430 0 0 {name=l51 sig_type=std_logic lab=tail_guard}
 C {lab_pin.sym} -980 400 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {Mfol1, Mfol2: follower pair, always on, so the gate charge that Mfol1 holds on HOLD never changes} -940 340 0 0 0.2 0.2 {}
+T {Mfol1, Mfol2: follower pair, always on, so the gate charge that Mfol1 takes from HOLD never changes; sized as Min1, Min2 to match} -940 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=Mfol2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 370 0 0 {name=l53 sig_type=std_logic lab=ota}
 C {lab_pin.sym} -420 400 0 0 {name=l54 sig_type=std_logic lab=ota}
