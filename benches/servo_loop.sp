@@ -80,16 +80,14 @@ xdut     VDD 0 COL VCM WIN HOLD VBS VBO servo
 
 .control
 set num_threads=1
-save v(COL) v(HOLD) v(HOLD_INJ) v(VBS) i(vinj) i(vsense)
+save v(COL) v(HOLD) v(HOLD_INJ) i(vinj) i(vsense)
 
 * ---- operating point --------------------------------------------------------
 op
 let col_v  = v(COL)
 let hold_v = v(HOLD)
-let vbs_v  = v(VBS)
 echo "col_v = $&col_v"
 echo "hold_v = $&hold_v"
-echo "vbs_v = $&vbs_v"
 
 * ---- loop gain --------------------------------------------------------------
 ac dec 40 1 1g
