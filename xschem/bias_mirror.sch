@@ -44,18 +44,18 @@ C {lab_pin.sym} -20 -800 0 0 {name=l14 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -770 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -800 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {3 uA V1 sink, 48 um2 keeps the V1 error near 1 mV} 70 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MN2C W=40 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -630 0 0 {name=l17 sig_type=std_logic lab=V0}
-C {lab_pin.sym} -20 -600 0 0 {name=l18 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 20 -570 0 0 {name=l19 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 20 -600 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {cascode with 0.23 V left across it at ss_cold} 70 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN2 W=40 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 0 {name=l21 sig_type=std_logic lab=n2}
-C {lab_pin.sym} -20 -400 0 0 {name=l22 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 20 -370 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -400 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {10 uA V0 sink, so V0 recovers from a select edge in about 50 ns} 70 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MNR W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 0 {name=lv1 sig_type=std_logic lab=v0ref}
+C {lab_pin.sym} -20 -600 0 0 {name=lv2 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 -570 0 0 {name=lv3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -600 0 0 {name=lv4 sig_type=std_logic lab=VSS}
+T {1.5 uA replica sink, uncascoded because v0ref is 0.21 V at ss_cold} 70 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MNL W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=lv5 sig_type=std_logic lab=sgate}
+C {lab_pin.sym} -20 -400 0 0 {name=lv6 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 -370 0 0 {name=lv7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -400 0 0 {name=lv8 sig_type=std_logic lab=VSS}
+T {1 uA sink of the level shift} 70 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN3C W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l25 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} -20 -200 0 0 {name=l26 sig_type=std_logic lab=vnc}
@@ -201,26 +201,32 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 2700 -1030 0 0 {name=l117 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 2700 -970 0 0 {name=l118 sig_type=std_logic lab=VDD}
 T {2 pF to VDD, so that V1 moves with the supply} 2770 -1010 0 0 0.2 0.2 {}
-T {V0: M2 replica below a 0.2 V drop} 2640 -880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 -600 0 0 {name=RX W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 -630 0 0 {name=l119 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2700 -570 0 0 {name=l120 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2680 -600 0 0 {name=l121 sig_type=std_logic lab=VSS}
-T {25 kOhm at 10 uA sets about 0.2 V across M1} 2770 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -400 0 0 {name=MR3 W=3.3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -370 0 0 {name=l122 sig_type=std_logic lab=V0}
-C {lab_pin.sym} 2680 -400 0 0 {name=l123 sig_type=std_logic lab=V0}
-C {lab_pin.sym} 2720 -430 0 0 {name=l124 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2720 -400 0 0 {name=l125 sig_type=std_logic lab=VDD}
-T {M2 replica diode, same size as MR2} 2770 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -200 0 0 {name=C0 model=cap_mim_m3_1 W=87 L=87 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2700 -230 0 0 {name=l126 sig_type=std_logic lab=V0}
-C {lab_pin.sym} 2700 -170 0 0 {name=l127 sig_type=std_logic lab=VDD}
-T {15 pF, the 90 fC of one select edge moves V0 by 6 mV} 2770 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=CXB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2700 -30 0 0 {name=l900 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2700 30 0 0 {name=l901 sig_type=std_logic lab=VDD}
-T {5 pF bypasses RX, so the diode recovers V0 with its own gm and not the degenerated one} 2770 -10 0 0 0.2 0.2 {}
+T {V0 reference: M2 replica below the RX drop, lifted by a follower replica} 2640 -880 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 -600 0 0 {name=RX W=0.35 L=181 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 -630 0 0 {name=lv9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2700 -570 0 0 {name=lv10 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 2680 -600 0 0 {name=lv11 sig_type=std_logic lab=VSS}
+T {190 kOhm at 1.5 uA keeps V0 at the first cut's level} 2770 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -400 0 0 {name=MR3 W=0.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -370 0 0 {name=lv12 sig_type=std_logic lab=fgate}
+C {lab_pin.sym} 2680 -400 0 0 {name=lv13 sig_type=std_logic lab=v0ref}
+C {lab_pin.sym} 2720 -430 0 0 {name=lv14 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 2720 -400 0 0 {name=lv15 sig_type=std_logic lab=VDD}
+T {M2 replica at 3 uA/um, its gate at v0ref} 2770 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=MR4 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -230 0 0 {name=lv16 sig_type=std_logic lab=fgate}
+C {lab_pin.sym} 2680 -200 0 0 {name=lv17 sig_type=std_logic lab=fgate}
+C {lab_pin.sym} 2720 -170 0 0 {name=lv18 sig_type=std_logic lab=v0ref}
+C {lab_pin.sym} 2720 -200 0 0 {name=lv19 sig_type=std_logic lab=VSS}
+T {follower replica at the follower's current density} 2770 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C0 model=cap_mim_m3_1 W=87 L=87 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 -30 0 0 {name=lv20 sig_type=std_logic lab=fgate}
+C {lab_pin.sym} 2700 30 0 0 {name=lv21 sig_type=std_logic lab=VDD}
+T {15 pF to VDD filters the reference and keeps V0 on the supply} 2770 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=CXB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 170 0 0 {name=lv22 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 2700 230 0 0 {name=lv23 sig_type=std_logic lab=VDD}
+T {5 pF bypasses the noise of RX} 2770 190 0 0 0.2 0.2 {}
 T {VBN: fixed-leg replica and 10 Hz filter} 3540 -1520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -1400 0 0 {name=MS1 W=7 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -1430 0 0 {name=l128 sig_type=std_logic lab=vbr}
@@ -367,3 +373,36 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -400 0 0 {name=CB model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 6300 -430 0 0 {name=l226 sig_type=std_logic lab=VBB}
 C {lab_pin.sym} 6300 -370 0 0 {name=l227 sig_type=std_logic lab=VSS}
 T {1 pF absorbs the OUT edges coupled through the sink} 6370 -410 0 0 0.2 0.2 {}
+T {V0 regulator: flipped voltage follower with a level-shifted shunt} 7140 -1520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 -1400 0 0 {name=MPF W=52 L=2 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 -1370 0 0 {name=lv24 sig_type=std_logic lab=fdrain}
+C {lab_pin.sym} 7180 -1400 0 0 {name=lv25 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 7220 -1430 0 0 {name=lv26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7220 -1400 0 0 {name=lv27 sig_type=std_logic lab=VDD}
+T {6.5 uA follower bias, uncascoded to keep 0.25 V of headroom at ss_cold} 7270 -1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 -1200 0 0 {name=MFV W=48 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 -1230 0 0 {name=lv28 sig_type=std_logic lab=fdrain}
+C {lab_pin.sym} 7180 -1200 0 0 {name=lv29 sig_type=std_logic lab=fgate}
+C {lab_pin.sym} 7220 -1170 0 0 {name=lv30 sig_type=std_logic lab=V0}
+C {lab_pin.sym} 7220 -1200 0 0 {name=lv31 sig_type=std_logic lab=VSS}
+T {follower in weak inversion, its gm of about 0.16 mS sets the output impedance} 7270 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 -1000 0 0 {name=MLS W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7220 -1030 0 0 {name=lv32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7180 -1000 0 0 {name=lv33 sig_type=std_logic lab=fdrain}
+C {lab_pin.sym} 7220 -970 0 0 {name=lv34 sig_type=std_logic lab=sgate}
+C {lab_pin.sym} 7220 -1000 0 0 {name=lv35 sig_type=std_logic lab=VSS}
+T {level shift, holds the follower drain 0.5 V above V0 at ff_hot} 7270 -1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 -800 0 0 {name=MSH W=6 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 -830 0 0 {name=lv36 sig_type=std_logic lab=V0}
+C {lab_pin.sym} 7180 -800 0 0 {name=lv37 sig_type=std_logic lab=sgate}
+C {lab_pin.sym} 7220 -770 0 0 {name=lv38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7220 -800 0 0 {name=lv39 sig_type=std_logic lab=VSS}
+T {shunt, saturated at V0 of 0.21 V, short and narrow to keep its gate pole far above the loop} 7270 -810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 -600 0 0 {name=CFD model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 7200 -630 0 0 {name=lv40 sig_type=std_logic lab=fdrain}
+C {lab_pin.sym} 7200 -570 0 0 {name=lv41 sig_type=std_logic lab=VSS}
+T {1.6 pF dominant pole, about 66 deg of phase margin with the select loads} 7270 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 -400 0 0 {name=CV0 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 7200 -430 0 0 {name=lv42 sig_type=std_logic lab=V0}
+C {lab_pin.sym} 7200 -370 0 0 {name=lv43 sig_type=std_logic lab=VDD}
+T {1 pF keeps the V0 pole near twice the loop's 10 MHz crossing and the select kick near 45 mV} 7270 -410 0 0 0.2 0.2 {}
