@@ -219,10 +219,10 @@ C {lab_pin.sym} 2680 -200 0 0 {name=lv17 sig_type=std_logic lab=fgate}
 C {lab_pin.sym} 2720 -170 0 0 {name=lv18 sig_type=std_logic lab=v0ref}
 C {lab_pin.sym} 2720 -200 0 0 {name=lv19 sig_type=std_logic lab=VSS}
 T {follower replica at the follower's current density} 2770 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C0 model=cap_mim_m3_1 W=87 L=87 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C0 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -30 0 0 {name=lv20 sig_type=std_logic lab=fgate}
 C {lab_pin.sym} 2700 30 0 0 {name=lv21 sig_type=std_logic lab=VDD}
-T {15 pF to VDD filters the reference and keeps V0 on the supply} 2770 -10 0 0 0.2 0.2 {}
+T {5 pF to VDD filters the reference and keeps V0 on the supply, small enough to start in 15 us} 2770 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=CXB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 170 0 0 {name=lv22 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 2700 230 0 0 {name=lv23 sig_type=std_logic lab=VDD}
