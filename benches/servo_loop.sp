@@ -54,7 +54,7 @@ xe13 0 IN13 electrode
 xe14 0 IN14 electrode
 xe15 0 IN15 electrode
 xe16 0 IN16 electrode
-xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
+xbias   VDD 0 IREF V1 V0 VBN VBD VCD VBO VBB bias_mirror
 xprbias VDD 0 V1 CAL VPR pr_bias
 xdriver VDD 0 V0 SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16
@@ -78,7 +78,7 @@ vsense   HOLD_INJ HOLD_LEG  dc 0
 iinj     0        HOLD_INJ  dc 0  ac 0
 
 * ---- servo ------------------------------------------------------------------
-xdut     VDD 0 COL VCM WIN HOLD VBS VBO servo
+xdut     VDD 0 COL VCM WIN HOLD VBO servo
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@
 + B0 B1 B2 B3 B4 WIN CAL
 
 * ---- bias -------------------------------------------------------------------
-xbias   VDD VSS IREF V1 V0 VBN VBS VBD VCD VBO VBB                      bias_mirror
+xbias   VDD VSS IREF V1 V0 VBN VBD VCD VBO VBB                          bias_mirror
 xprbias VDD VSS V1 CAL VPR                                              pr_bias
 
 * ---- rows, load and select ----------------------------------------------------
@@ -21,7 +21,7 @@ xcore   VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN1
 
 * ---- trim, servo and output ---------------------------------------------------
 xdac    VDD VSS COL B0 B1 B2 B3 B4 VBD VCD                              trim_dac
-xservo  VDD VSS COL VCM WIN HOLD VBS VBO                                servo
+xservo  VDD VSS COL VCM WIN HOLD VBO                                    servo
 xbuffer VDD VSS COL OUT VBB                                             out_buffer
 
 .ends column_analog

@@ -14,7 +14,6 @@ C {ipin.sym} -800 -1340 0 0 {name=p_IREF lab=IREF}
 C {opin.sym} -800 -1310 0 0 {name=p_V1 lab=V1}
 C {opin.sym} -800 -1280 0 0 {name=p_V0 lab=V0}
 C {opin.sym} -800 -1250 0 0 {name=p_VBN lab=VBN}
-C {opin.sym} -800 -1220 0 0 {name=p_VBS lab=VBS}
 C {opin.sym} -800 -1190 0 0 {name=p_VBD lab=VBD}
 C {opin.sym} -800 -1160 0 0 {name=p_VCD lab=VCD}
 C {opin.sym} -800 -1130 0 0 {name=p_VBO lab=VBO}
@@ -32,18 +31,18 @@ C {lab_pin.sym} -20 -1200 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -1170 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -1200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {5 uA reference sink, L=4 for matching and output resistance} 70 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MN1C W=12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MN1C W=10.6 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=l9 sig_type=std_logic lab=V1}
 C {lab_pin.sym} -20 -1000 0 0 {name=l10 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 20 -970 0 0 {name=l11 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 -1000 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {cascode, W/L eight times its sink} 70 -1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MN1 W=12 L=4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MN1 W=10.6 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 0 {name=l13 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 -800 0 0 {name=l14 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -770 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -800 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {3 uA V1 sink, 48 um2 keeps the V1 error near 1 mV} 70 -810 0 0 0.2 0.2 {}
+T {2.65 uA V1 sink sets the row at 53 uA through the 1:20 replica; 42 um2 keeps the V1 error near 1 mV} 70 -810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MNR W=6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=lv1 sig_type=std_logic lab=v0ref}
 C {lab_pin.sym} -20 -600 0 0 {name=lv2 sig_type=std_logic lab=IREF}
@@ -124,18 +123,6 @@ C {lab_pin.sym} 1780 -800 0 0 {name=l66 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1820 -830 0 0 {name=l67 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1820 -800 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {cascode, L=0.5 at the W of its source} 1870 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MP2 W=22 L=2 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -570 0 0 {name=l69 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1780 -600 0 0 {name=l70 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 1820 -630 0 0 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 -600 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {2.75 uA into the VBS replica} 1870 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MP2C W=22 L=0.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -370 0 0 {name=l73 sig_type=std_logic lab=VBS}
-C {lab_pin.sym} 1780 -400 0 0 {name=l74 sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 1820 -430 0 0 {name=l75 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1820 -400 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {cascode, L=0.5 at the W of its source} 1870 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MP3 W=4 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -170 0 0 {name=l77 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1780 -200 0 0 {name=l78 sig_type=std_logic lab=vpb}
@@ -302,42 +289,6 @@ C {lab_pin.sym} 4480 -400 0 0 {name=l177 sig_type=std_logic lab=tmr_n}
 C {lab_pin.sym} 4520 -430 0 0 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4520 -400 0 0 {name=l179 sig_type=std_logic lab=VDD}
 T {start stays low until the timer trips} 4570 -410 0 0 0.2 0.2 {}
-T {VBS: servo-leg replica (park level)} 5340 -1520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -1400 0 0 {name=MT1 W=7 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 -1430 0 0 {name=l180 sig_type=std_logic lab=VBS}
-C {lab_pin.sym} 5380 -1400 0 0 {name=l181 sig_type=std_logic lab=VBS}
-C {lab_pin.sym} 5420 -1370 0 0 {name=l182 sig_type=std_logic lab=st1}
-C {lab_pin.sym} 5420 -1400 0 0 {name=l183 sig_type=std_logic lab=VSS}
-T {same stack as VBN, 2.75 uA sets the W=9 L=8 servo leg near 22.5 uA} 5470 -1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -1200 0 0 {name=MT2 W=7 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 -1230 0 0 {name=l184 sig_type=std_logic lab=st1}
-C {lab_pin.sym} 5380 -1200 0 0 {name=l185 sig_type=std_logic lab=VBS}
-C {lab_pin.sym} 5420 -1170 0 0 {name=l186 sig_type=std_logic lab=st2}
-C {lab_pin.sym} 5420 -1200 0 0 {name=l187 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -1000 0 0 {name=MT3 W=7 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 -1030 0 0 {name=l188 sig_type=std_logic lab=st2}
-C {lab_pin.sym} 5380 -1000 0 0 {name=l189 sig_type=std_logic lab=VBS}
-C {lab_pin.sym} 5420 -970 0 0 {name=l190 sig_type=std_logic lab=st3}
-C {lab_pin.sym} 5420 -1000 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -800 0 0 {name=MT4 W=7 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 -830 0 0 {name=l192 sig_type=std_logic lab=st3}
-C {lab_pin.sym} 5380 -800 0 0 {name=l193 sig_type=std_logic lab=VBS}
-C {lab_pin.sym} 5420 -770 0 0 {name=l194 sig_type=std_logic lab=st4}
-C {lab_pin.sym} 5420 -800 0 0 {name=l195 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -600 0 0 {name=MT5 W=7 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 -630 0 0 {name=l196 sig_type=std_logic lab=st4}
-C {lab_pin.sym} 5380 -600 0 0 {name=l197 sig_type=std_logic lab=VBS}
-C {lab_pin.sym} 5420 -570 0 0 {name=l198 sig_type=std_logic lab=st5}
-C {lab_pin.sym} 5420 -600 0 0 {name=l199 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -400 0 0 {name=MT6 W=7 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 -430 0 0 {name=l200 sig_type=std_logic lab=st5}
-C {lab_pin.sym} 5380 -400 0 0 {name=l201 sig_type=std_logic lab=VBS}
-C {lab_pin.sym} 5420 -370 0 0 {name=l202 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5420 -400 0 0 {name=l203 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 -200 0 0 {name=CS model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5400 -230 0 0 {name=l204 sig_type=std_logic lab=VBS}
-C {lab_pin.sym} 5400 -170 0 0 {name=l205 sig_type=std_logic lab=VSS}
-T {1 pF holds VBS while the servo parks on it} 5470 -210 0 0 0.2 0.2 {}
 T {DAC, servo OTA and buffer references} 6240 -1520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6300 -1400 0 0 {name=MBC[5:0] W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 -1430 0 0 {name=l206 sig_type=std_logic lab=VBD}

@@ -30,9 +30,6 @@ T {V0} 95 -106 0 1 0.2 0.2 {}
 B 5 117.5 -62.5 122.5 -57.5 {name=VBN dir=out}
 L 7 100 -60 120 -60 {}
 T {VBN} 95 -66 0 1 0.2 0.2 {}
-B 5 117.5 -22.5 122.5 -17.5 {name=VBS dir=out}
-L 7 100 -20 120 -20 {}
-T {VBS} 95 -26 0 1 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=VBD dir=out}
 L 7 100 20 120 20 {}
 T {VBD} 95 14 0 1 0.2 0.2 {}

@@ -13,9 +13,7 @@ C {ipin.sym} -1200 -840 0 0 {name=p_COL lab=COL}
 C {ipin.sym} -1200 -810 0 0 {name=p_VCM lab=VCM}
 C {ipin.sym} -1200 -780 0 0 {name=p_WIN lab=WIN}
 C {opin.sym} -1200 -750 0 0 {name=p_HOLD lab=HOLD}
-C {ipin.sym} -1200 -720 0 0 {name=p_VBS lab=VBS}
 C {ipin.sym} -1200 -690 0 0 {name=p_VBO lab=VBO}
-T {VBS: unused since the hold is guarded, kept for the column's wiring} -1140 -690 0 0 0.2 0.2 {}
 T {window buffer} -1200 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -450 0 0 {name=Mwp1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -480 0 0 {name=l1 sig_type=std_logic lab=VDD}

@@ -30,9 +30,6 @@ T {WIN} -125 16 0 0 0.2 0.2 {}
 B 5 147.5 -142.5 152.5 -137.5 {name=HOLD dir=out}
 L 7 130 -140 150 -140 {}
 T {HOLD} 125 -144 0 1 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=VBS dir=in}
-L 7 -150 60 -130 60 {}
-T {VBS} -125 56 0 0 0.2 0.2 {}
 B 5 -152.5 97.5 -147.5 102.5 {name=VBO dir=in}
 L 7 -150 100 -130 100 {}
 T {VBO} -125 96 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@
 * ---- static bias mirror ----------------------------------------------------
 vdd     VDD   0     {vdd}
 iref    VDD   IREF  5u
-xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
+xbias   VDD 0 IREF V1 V0 VBN VBD VCD VBO VBB bias_mirror
 
 * ---- column loads ----------------------------------------------------------
 * one selected row, COL held at 0.9 V
@@ -14,13 +14,11 @@ vrow    VDDR  0     {vdd}
 vcol    COL   0     0.9
 vx      X     XM    0
 XM1 X  V1 VDDR VDDR sky130_fd_pr__pfet_01v8 W=400 L=0.5 nf=20 ad=5.8 as=6.09 pd=41.58 ps=43.66
-XM2 COL V0 XM  VDDR sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM2 COL V0 XM  VDDR sky130_fd_pr__pfet_01v8 W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 
-* fixed and servo legs
+* fixed leg
 vfix    DFIX  0     0.9
-vsrv    DSRV  0     0.9
 XLF DFIX VBN 0 0 sky130_fd_pr__nfet_01v8 W=12 L=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XLS DSRV VBS 0 0 sky130_fd_pr__nfet_01v8 W=9 L=8 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * servo OTA tail, buffer sink and one DAC unit
 vtail   DTAIL 0     0.35
@@ -34,7 +32,7 @@ XDS SDAC VBD 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.5
 * ---- start-up from a 10 us supply ramp -------------------------------------
 vramp   VDDS  0     pwl(0 0 10u {vdd})
 irefs   VDDS  IREFS 5u
-xstart  VDDS 0 IREFS V1S V0S VBNS VBSS VBDS VCDS VBOS VBBS bias_mirror
+xstart  VDDS 0 IREFS V1S V0S VBNS VBDS VCDS VBOS VBBS bias_mirror
 vfixs   DFIXS 0     0.9
 XLFS DFIXS VBNS 0 0 sky130_fd_pr__nfet_01v8 W=12 L=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -47,7 +45,6 @@ op
 let v1_mv  = 1000*v(V1)
 let v0_mv  = 1000*v(V0)
 let vbn_mv = 1000*v(VBN)
-let vbs_mv = 1000*v(VBS)
 let vbd_mv = 1000*v(VBD)
 let vcd_mv = 1000*v(VCD)
 let vbo_mv = 1000*v(VBO)
@@ -56,7 +53,6 @@ let vsd_m1_mv = 1000*(v(VDDR) - v(X))
 let vsd_m2_mv = 1000*(v(X) - v(COL))
 let i_row_ua = 1e6*i(vcol)
 let i_fixed_ua = -1e6*i(vfix)
-let i_servo_ua = -1e6*i(vsrv)
 let i_ota_tail_ua = -1e6*i(vtail)
 let i_buffer_ua = -1e6*i(vbuf)
 let i_dac_unit_na = -1e9*i(vdac)
@@ -64,7 +60,6 @@ let i_supply_ua = -1e6*i(vdd)
 echo "v1_mv = $&v1_mv"
 echo "v0_mv = $&v0_mv"
 echo "vbn_mv = $&vbn_mv"
-echo "vbs_mv = $&vbs_mv"
 echo "vbd_mv = $&vbd_mv"
 echo "vcd_mv = $&vcd_mv"
 echo "vbo_mv = $&vbo_mv"
@@ -73,7 +68,6 @@ echo "vsd_m1_mv = $&vsd_m1_mv"
 echo "vsd_m2_mv = $&vsd_m2_mv"
 echo "i_row_ua = $&i_row_ua"
 echo "i_fixed_ua = $&i_fixed_ua"
-echo "i_servo_ua = $&i_servo_ua"
 echo "i_ota_tail_ua = $&i_ota_tail_ua"
 echo "i_buffer_ua = $&i_buffer_ua"
 echo "i_dac_unit_na = $&i_dac_unit_na"

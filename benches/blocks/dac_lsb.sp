@@ -6,7 +6,7 @@
 * ---- bias and device under test --------------------------------------------
 vdd     VDD   0     {vdd}
 iref    VDD   IREF  5u
-xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
+xbias   VDD 0 IREF V1 V0 VBN VBD VCD VBO VBB bias_mirror
 vdac    VDDA  0     {vdd}
 vcol    COL   0     dc 0.9 ac 1
 xdut    VDDA 0 COL B0 B1 B2 B3 B4 VBD VCD trim_dac

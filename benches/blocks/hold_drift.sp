@@ -10,7 +10,7 @@
 * ---- supply, bias and reference ----------------------------------------------
 vdd     VDD   0     {vdd}
 iref    VDD   IREF  5u
-xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
+xbias   VDD 0 IREF V1 V0 VBN VBD VCD VBO VBB bias_mirror
 vcms    VCMS  0     0.9
 rvcm    VCMS  VCM   10k
 
@@ -24,7 +24,7 @@ XMleg   COL  HOLD 0 0  sky130_fd_pr__nfet_01v8 W=9 L=8 nf=1 ad=2.61 as=2.61 pd=1
 * The servo has its own supply source, so that its current can be read.
 vwin    WIN   0     pwl(0 {vdd} 1u {vdd} 1.0005u 0)
 vdds    VDDS  0     {vdd}
-xdut    VDDS 0 COL VCM WIN HOLD VBS VBO servo
+xdut    VDDS 0 COL VCM WIN HOLD VBO servo
 
 .control
 set num_threads=1

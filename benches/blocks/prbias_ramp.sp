@@ -6,7 +6,7 @@
 * ---- bias and device under test --------------------------------------------
 vdd     VDD   0     {vdd}
 iref    VDD   IREF  5u
-xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
+xbias   VDD 0 IREF V1 V0 VBN VBD VCD VBO VBB bias_mirror
 vsup    VDDP  0     {vdd}
 vcal    CALS  0     pwl(0 {vdd} 2u {vdd} 2.0005u 0)
 rcal    CALS  CAL   1k

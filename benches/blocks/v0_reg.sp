@@ -8,7 +8,7 @@
 * ---- bias mirror -------------------------------------------------------------
 vdd     VDD   0     {vdd}
 iref    VDD   IREF  5u
-xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
+xbias   VDD 0 IREF V1 V0 VBN VBD VCD VBO VBB bias_mirror
 
 * ---- select loads ------------------------------------------------------------
 * Each row is M1 and M2 of column_core with its select wire. The M1 gates sit

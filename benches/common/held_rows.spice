@@ -29,7 +29,7 @@ xe15 S15 IN15 electrode
 xe16 S16 IN16 electrode
 
 * ---- the column's blocks, wired as in column_analog ----------------------------
-xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
+xbias   VDD 0 IREF V1 V0 VBN VBD VCD VBO VBB bias_mirror
 xprbias VDD 0 V1 CAL VPR pr_bias
 xdriver VDD 0 V0 SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16
@@ -39,7 +39,7 @@ xcore   VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15 
 + V1 VPR VBN HOLD COL
 + ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 ON9 ON10 ON11 ON12 ON13 ON14 ON15 ON16 column_core
 xdac    VDD 0 COL B0 B1 B2 B3 B4 VBD VCD trim_dac
-xservo  VDD 0 COL VCM WIN HOLD VBS VBO servo
+xservo  VDD 0 COL VCM WIN HOLD VBO servo
 xbuffer VDD 0 COL OUT VBB out_buffer
 cload   OUT 0 2p
 
