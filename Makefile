@@ -8,9 +8,9 @@ CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buf
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_OPTS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl sim bench crossings trim trim-seeds gain-mismatch plots test pytest signoff clean
+.PHONY: all netlists rtl layout sim bench crossings trim trim-seeds gain-mismatch plots test pytest signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ---- leaf cells -------------------------------------------------------------
 netlists: $(NETLISTS)
@@ -29,6 +29,16 @@ rtl: $(BUILD)/rtl/sequencer.vvp
 $(BUILD)/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s sequencer_cosim -o $@ $^
+
+# ---- drawn core -------------------------------------------------------------
+MAGIC_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/column_core.gds
+
+$(BUILD)/layout/column_core.gds: layout/column_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(BUILD)/layout/magic.log 2>&1 < /dev/null
+	@test -s $@
 
 # ---- simulation -------------------------------------------------------------
 CONFIGS     := $(wildcard signoff/*.toml)
