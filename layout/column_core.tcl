@@ -27,7 +27,7 @@ set track_w    0.4
 set left_edge  -4.0
 set sel_y0     1.0
 set x_y0       [expr {$sel_y0 + $rows * $pitch}]
-set col_y      [expr {$x_y0 + $rows * $pitch + 0.4}]
+set col_y      [expr {$x_y0 + $rows * $pitch + 1.2}]
 set p_y        [expr {$col_y + 2.4}]
 set on_y0      [expr {$p_y + $m1_w + 3.3}]
 set gate_y0    [expr {$on_y0 + ($rows + 1) * $pitch}]
@@ -338,6 +338,7 @@ foreach {x w port} [list $leg_x $fix_w VBN $srv_x $srv_w HOLD] {
     pin $port m2 [expr {$x + $cell / 2.0}] 0.2
 }
 via1 $leg_x 6.0
+rect m1 [expr {$srv_x - $gap - 0.115}] 7.0 [expr {$srv_x + 0.115}] 8.0
 hwire m2 6.0 $leg_x $strap_x 0.38
 via2 $strap_x 6.0
 vwire m3 $strap_x 1.0 [expr {$array_y + 10}] 1.0
@@ -352,7 +353,7 @@ device sky130_fd_pr__res_high_po_0p35 Rcol $rcol_x $rcol_y w 0.35 l $rcol_l \
     viagb 100 viagt 100
 set rcol_top [expr {$rcol_y + $rcol_l + 5.29}]
 via1 [expr {$rcol_x + 0.74}] $col_y
-hwire m2 $col_y 0 [expr {$rcol_x + 0.74}] 1.0
+hwire m2 $col_y 0 [expr {$rcol_x + 0.74}] 0.6
 pin COL m2 [expr {$line_end + 0.5}] $col_y
 rect m1 [expr {$rcol_x + 0.615}] [expr {$rcol_top - 2.7}] [expr {$rcol_x + 0.865}] [expr {$rcol_top + 0.115}]
 rect m1 [expr {$rcol_x + 0.2}] [expr {$rcol_y - 1.6}] [expr {$rcol_x + 1.3}] [expr {$rcol_y + 0.115}]
