@@ -233,7 +233,7 @@ rect m1 -0.5 [expr {$rail_vss - 0.115}] [expr {$strap_x + 0.5}] [expr {$rail_vss
 
 # ---- tracks ---------------------------------------------------------------------------
 for {set row 0} {$row < $rows} {incr row} {
-    foreach {name y0} [list SEL $sel_y0 x $x_y0 ON $on_y0 gate $gate_y0] {
+    foreach y0 [list $sel_y0 $x_y0 $on_y0 $gate_y0] {
         hwire m2 [expr {$y0 + $row * $pitch}] $left_edge $line_end $track_w
     }
     pin SEL$row m2 [expr {$left_edge + 0.2}] [expr {$sel_y0 + $row * $pitch}]
@@ -244,8 +244,8 @@ hwire m2 $v1_y $left_edge $line_end $track_w
 pin VPR m2 [expr {$left_edge + 0.2}] $vpr_y
 pin V1 m2 [expr {$left_edge + 0.2}] $v1_y
 
-# Shields keep the select and ON bundles off the gates, whose charge sets the
-# select step.
+# VDD shields keep the ON lines off the gate tracks, because charge coupled
+# onto a gate adds to its select step.
 set shields [list [expr {$on_y0 - $pitch}] [expr {$gate_y0 - $pitch}] [expr {$vpr_y - $pitch}]]
 foreach y $shields {
     hwire m2 $y -1.5 $line_end $track_w
@@ -322,14 +322,13 @@ set array_end [expr {$array_x + ($rows + 1) * $unit_pitch_x + $cell_w}]
 
 # ---- legs, R_col and VSS ---------------------------------------------------------------
 set leg_x [expr {$strap_x + 2.0}]
-set fix_cell [finger_width 1 $fix_l]
-set srv_x [expr {$leg_x + $fix_cell + $gap}]
+set srv_x [expr {$leg_x + [finger_width 1 $fix_l] + $gap}]
 device sky130_fd_pr__nfet_01v8 Mfix $leg_x 2.0 w $fix_w l $fix_l nf 1 topc 0 \
     viagl 100 viagr 100
-device sky130_fd_pr__nfet_01v8 Msrv $srv_x 2.0 w $srv_w l $fix_l nf 1 topc 0 \
+device sky130_fd_pr__nfet_01v8 Msrv $srv_x 2.0 w $srv_w l $srv_l nf 1 topc 0 \
     viagl 100 viagr 100
-foreach {x w port} [list $leg_x $fix_w VBN $srv_x $srv_w HOLD] {
-    set cell [finger_width 1 $fix_l]
+foreach {x w l port} [list $leg_x $fix_w $fix_l VBN $srv_x $srv_w $srv_l HOLD] {
+    set cell [finger_width 1 $l]
     rect m1 [expr {$x + $cell - 0.685}] [expr {2.0 + 0.785}] [expr {$x + $cell + 0.115}] [expr {2.0 + 0.785 + $w}]
     via1 [expr {$x + 0.57}] [expr {2.0 + 0.785 + $w - 0.3}]
     vwire m2 [expr {$x + 0.57}] [expr {2.0 + 0.785 + $w - 0.3}] $col_y 0.32
@@ -347,7 +346,7 @@ via1 $strap_x [expr {$rail_vss + 0.2}]
 via2 $strap_x [expr {$rail_vss + 0.2}]
 pin VSS m3 $strap_x 1.0
 
-set rcol_x [expr {$srv_x + $fix_cell + 3.0}]
+set rcol_x [expr {$srv_x + [finger_width 1 $srv_l] + 3.0}]
 set rcol_y [expr {$col_y - 2.1}]
 device sky130_fd_pr__res_high_po_0p35 Rcol $rcol_x $rcol_y w 0.35 l $rcol_l \
     viagb 100 viagt 100
