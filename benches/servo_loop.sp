@@ -55,7 +55,7 @@ xe14 0 IN14 electrode
 xe15 0 IN15 electrode
 xe16 0 IN16 electrode
 xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
-xprbias VDD 0 V1 CAL VPR pr_bias
+xprbias VDD 0 V1 CAL VBO VPR pr_bias
 xdriver VDD 0 V0 SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 row_driver
 xcore   VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15 IN16

@@ -8,7 +8,7 @@
 
 * ---- bias -------------------------------------------------------------------
 xbias   VDD VSS IREF V1 V0 VBN VBS VBD VCD VBO VBB                      bias_mirror
-xprbias VDD VSS V1 CAL VPR                                              pr_bias
+xprbias VDD VSS V1 CAL VBO VPR                                          pr_bias
 
 * ---- rows, load and select ----------------------------------------------------
 xdriver VDD VSS V0 SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16

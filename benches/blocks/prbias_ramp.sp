@@ -1,6 +1,6 @@
 * prbias_ramp: pseudo-resistor bias release with the row gate load
 * ----------------------------------------------------------------------------
-* prbias_ramp.sp: VPR release ramp, gate step and pseudo-resistance
+* prbias_ramp.sp: VPR release ramp, gate step and replica currents
 * ----------------------------------------------------------------------------
 
 * ---- bias and device under test --------------------------------------------
@@ -10,84 +10,99 @@ xbias   VDD 0 IREF V1 V0 VBN VBS VBD VCD VBO VBB bias_mirror
 vsup    VDDP  0     {vdd}
 vcal    CALS  0     pwl(0 {vdd} 2u {vdd} 2.0005u 0)
 rcal    CALS  CAL   1k
-xdut    VDDP 0 V1 CAL VPR pr_bias
+xdut    VDDP 0 V1 CAL VBO VPR pr_bias
 
-* ---- seventeen pseudo-resistors, each on a 10 pF gate node -----------------
-XM0_0  G0  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+* ---- seventeen pseudo-resistors as in column_core, each on a 10 pF gate ----
+XM0_0  G0  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN0  G0  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_1  G1  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_1  G1  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN1  G1  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_2  G2  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_2  G2  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN2  G2  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_3  G3  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_3  G3  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN3  G3  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_4  G4  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_4  G4  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN4  G4  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_5  G5  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_5  G5  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN5  G5  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_6  G6  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_6  G6  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN6  G6  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_7  G7  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_7  G7  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN7  G7  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_8  G8  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_8  G8  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN8  G8  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_9  G9  VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_9  G9  VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN9  G9  0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_10 G10 VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_10 G10 VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN10 G10 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_11 G11 VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_11 G11 VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN11 G11 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_12 G12 VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_12 G12 VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN12 G12 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_13 G13 VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_13 G13 VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN13 G13 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_14 G14 VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_14 G14 VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN14 G14 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_15 G15 VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_15 G15 VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN15 G15 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-XM0_16 G16 VPR V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XM0_16 G16 VPR V1 V1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIN16 G16 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
 
-* ---- pseudo-resistance probes ----------------------------------------------
-* One copy tracks (CAL low) and one calibrates (CAL high). Each drives one
-* pseudo-resistor held 10 mV off V1.
-xtrack  VDD 0 V1 0 VPRT pr_bias
-XM0T DT VPRT V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-vprt    DT    V1    10m
-xcal    VDD 0 V1 VDD VPRC pr_bias
-XM0C DC VPRC V1 V1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-vprc    DC    V1    10m
+* ---- tracking copy and its replica currents ----------------------------------
+* A copy with CAL low gives the settled VPR. Unit probes on its mirror gate, each
+* drain held at the node its source feeds, copy the currents of MSA, MSC and
+* MSF, which are the currents of the replicas MRA, MRC and MRF.
+vsupt   VDDT  0     {vdd}
+xtrack  VDDT 0 V1 0 VBO VPRT pr_bias
+bgate   PG    0     v = v(xtrack.pbias)
+bnoda   NA    0     v = v(xtrack.rep_a)
+bnodc   NC    0     v = v(xtrack.rep_c)
+bnodf   NF    0     v = v(VPRT)
+vpa     NA    DA    0
+vpc     NC    DC    0
+vpf     NF    DF    0
+XPA DA PG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPC DC PG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPF DF PG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=4 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28
+
+.option gmin=1e-15
 
 .control
 set num_threads=1
 save all
 
-* ---- pseudo-resistance and supply current ----------------------------------
+* ---- calibration state, settled VPR and currents ---------------------------
 op
-let r0_tohm = 0.01/abs(i(vprt))/1e12
-let rcal_mohm = 0.01/abs(i(vprc))/1e6
 let vpr_cal_mv = 1000*v(VPR)
 let i_cal_ua = -1e6*i(vsup)
-echo "r0_tohm = $&r0_tohm"
-echo "rcal_mohm = $&rcal_mohm"
+let vpr_final = v(VPRT)
+let vpr_offset_mv = 1000*(v(VPRT) - v(V1))
+let i_track_ua = -1e6*i(vsupt)
+let i_rep_a_na = -1e9*i(vpa)
+let i_rep_c_na = -1e9*i(vpc)
+let i_rep_f_na = -1e9*i(vpf)
 echo "vpr_cal_mv = $&vpr_cal_mv"
 echo "i_cal_ua = $&i_cal_ua"
+echo "vpr_offset_mv = $&vpr_offset_mv"
+echo "i_track_ua = $&i_track_ua"
+echo "i_rep_a_na = $&i_rep_a_na"
+echo "i_rep_c_na = $&i_rep_c_na"
+echo "i_rep_f_na = $&i_rep_f_na"
 
 * ---- release at 2 us -------------------------------------------------------
 tran 10n 30u
-let vpr_end = v(VPR)[length(v(VPR))-1]
-let v1_end = v(V1)[length(v(V1))-1]
-meas tran t10_s when v(VPR)=0.1*vpr_end rise=1
-meas tran t90_s when v(VPR)=0.9*vpr_end rise=1
-meas tran tset_s when v(VPR)=vpr_end-1m rise=1
+let vpr10 = 0.1*op1.vpr_final
+let vpr90 = 0.9*op1.vpr_final
+let vprset = op1.vpr_final - 1m
+meas tran t10_s when v(VPR)=vpr10 rise=1
+meas tran t90_s when v(VPR)=vpr90 rise=1
+meas tran tset_s when v(VPR)=vprset rise=1
 let ramp_us = 1e6*(t90_s - t10_s)
 let settle_us = 1e6*(tset_s - 2u)
-let vpr_offset_mv = 1000*(vpr_end - v1_end)
-let i_track_ua = -1e6*i(vsup)[length(i(vsup))-1]
+let vpr_end_mv = 1000*(v(VPR)[length(v(VPR))-1] - op1.vpr_final)
 echo "ramp_us = $&ramp_us"
 echo "settle_us = $&settle_us"
-echo "vpr_offset_mv = $&vpr_offset_mv"
-echo "i_track_ua = $&i_track_ua"
+echo "vpr_end_mv = $&vpr_end_mv"
 
 * largest change of a gate against V1 from before the release to its end,
 * read on a uniform 10 ns grid (index 190 is 1.9 us, index 2900 is 29 us)
