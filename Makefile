@@ -15,7 +15,7 @@ all: netlists rtl layout
 # ---- leaf cells -------------------------------------------------------------
 netlists: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem $(XSCHEM_OPTS) -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@

@@ -30,7 +30,7 @@ xe16 S16 IN16 electrode
 
 * ---- the column's blocks, wired as in column_analog ----------------------------
 xbias   VDD 0 IREF V1 V0 VBN VBD VCD VBO VBB bias_mirror
-xprbias VDD 0 V1 CAL VPR pr_bias
+xprbias VDD 0 V1 CAL VBO VPR pr_bias
 xdriver VDD 0 V0 SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16
 + ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 ON9 ON10 ON11 ON12 ON13 ON14 ON15 ON16 row_driver
