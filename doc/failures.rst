@@ -7,7 +7,8 @@ Design failures
 ===============
 
 Each entry gives what failed, why, and what was changed. Figures name the bench and corner
-that showed them. All were schematic runs with ``signoff sim``.
+that showed them. All were runs of one bench with ``signoff sim``, on the schematic unless an
+entry says that the extracted core was simulated.
 
 1. Gate loss from a short cascode
 =================================
@@ -106,3 +107,112 @@ The first ``scan`` measurement took the odd-row baseline from the frame after th
 steps, three frames before the frame that it compared. The servo's residual drift of about
 0.5 mV a frame then counted as crosstalk, and two corners read 8 rows. Each step phase now
 compares the last whole frame before its step with the first one after it.
+
+10. Select step left on a stopped row
+=====================================
+
+M1's channel charge moves when its x node swings between VDD and its saturated level, so a
+floating gate stepped by -2.2 mV (ss_cold), -3.2 to -3.5 mV (tt) and -4.2 mV (ff_hot) at each
+select (``select_step``). A capacitor from the gate to the row driver's ON line, which rises at
+the select, cancels charge in proportion to VDD and its own value, which varies by 1.1 over the
+corners against the step's 1.9, so a single MIM value left at least 0.65 mV at one end of the
+range (estimated from the swept steps, not simulated). A PMOS of the same type with its source
+and drain on ON follows M1's inversion charge, but a sweep of its width still left 0.6 mV at
+ss_cold. A PMOS (W = 26 um, L = 1 um) and an NMOS (W = 4.8 um, L = 1 um), whose charge grows
+faster with the corner, left 0.15 to 0.27 mV. The row driver's input inverter was doubled to
+drive them, and the select edge stays under 3.3 ns (``driver_edge``).
+
+11. Gain lost to the cancelling devices
+=======================================
+
+The cancelling devices add about 0.3 pF to each gate, so the coupling divider cost 0.45 dB and
+``gain`` at ff_hot fell from 40.62 to 40.08 dB. R_col was lengthened from L = 200 um to 300 um
+and the row current set to 53 uA through the V1 replica's sink, which gives 42.3 dB at ff_hot
+on the schematic. The longer R_col also raised the trim step to 17 to 20 mV at COL.
+
+12. Follower out of saturation in the V0 regulator
+==================================================
+
+The first flipped voltage follower had the shunt's gate on the follower's drain, which then sat
+one shunt VGS (0.58 V) above VSS at ff_hot, below V0 at 0.66 V, so the follower was in triode.
+A low-threshold source follower with a 1 uA sink now drives the shunt gate, which lifts the
+follower's drain by about 0.65 V and leaves 502 mV of margin at ff_hot (``v0_reg``).
+
+13. V0 regulator output impedance over budget
+=============================================
+
+The first sizing (follower 24/0.5 at 5.6 uA, 2.5 pF of dominant capacitance, 2 pF on V0) gave
+1.32 to 1.49 kOhm at 1.3 MHz and peaked at 6.8 kOhm near 9 MHz. A wider follower at 6.5 uA,
+1.6 pF of dominant capacitance, 1 pF on V0 and a smaller shunt give 560 to 790 Ohm with 66 deg
+of phase margin (``v0_reg``; the phase margin from a scratch loop-break deck).
+
+14. Slow bias start-up behind the V0 reference filter
+=====================================================
+
+The 15 pF left on the regulator's reference is charged with VDD and discharged only by the
+1.5 uA replica sink, so ``bias_op`` took 33 us to settle at tt and 40 us at ss_cold. The filter
+was cut to 5 pF, which gives 17, 21 and 10 us at tt, ss_cold and ff_hot.
+
+15. Release step from V1
+========================
+
+With the real M0 as its load, ``prbias_ramp`` read a 0.25 mV gate step at release at ff_hot
+against 0.2 mV, with the old source follower too. The rising VPR couples about 2 fF through each
+M0 into V1, whose source impedance is about 13 kOhm, so V1 is still high when the gates freeze.
+Ramps of 2.3 and 3.5 us gave 0.247 and 0.221 mV. A counter-ramp node that falls at release,
+with a 5 x 5 um MIM onto V1, takes the charge back and leaves 0.031 mV or less at every corner.
+
+16. Replica loop of the pseudo-resistor bias
+============================================
+
+A PMOS follower from each low-density M0 replica's drain to its gate cannot close the loop:
+at 30 pA a finger the replica's gate sits 0.12 V below its source at ss_cold and 0.27 V above
+it at ff_hot (read from the device tables), so the level shift must grow towards ff_hot while a
+follower's VSG shrinks. The replicas are therefore source followers inside an amplifier loop,
+with the output follower outside it. R0 reads 0.81 to 4.0 TOhm at every corner and crossing
+(``pseudo_r``).
+
+17. R0 from cold operating points
+=================================
+
+The first ``pseudo_r`` deck took three cold operating points with +-2 fA forced into the gates.
+At sf one of them fell back to a transient operating point, which leaves the 10 pF gates
+unsettled, and R0 read -251 TOhm. The deck now sweeps from the unforced operating point, each
+step starting from the last solution, with a voltage-controlled current source of 1 fA a volt.
+
+18. Kicks of the guarded hold
+=============================
+
+Steering the OTA's tail between the servo pair and the follower pair put -0.82 mV on HOLD at
+each window close, because the follower's input device turned on after HOLD was isolated and
+took about 8 fC from C_H. With the servo pair's tail off during the hold, its source floated up
+and each window opening put +0.2 mV on HOLD, 20 mV at COL. Both pairs are now biased at all
+times and only the servo pair's input is switched between COL and VCM. With COL reaching the
+pair only while the window is open, the first mirror loads (16 um2) did not settle within the
+49 ns window and the correction fell to 0.076 a frame; loads of W = 1 um, L = 4 um and a
+0.35/0.14 uA tail split give 0.12 to 0.16 (``servo_loop``).
+
+19. HOLD set through 1e15 Ohm in the stop-mode benches
+======================================================
+
+The guarded hold's junctions leak femtoamperes, which through the 1e15 Ohm that sets HOLD's DC
+level in ``noise`` and ``lowcorner`` move HOLD by 0.1 V at tt and 1.7 V at ff_hot. A single
+correction landed HOLD 24 mV low with COL at 1.3 V. The decks now step the source by secant
+until HOLD lies within 0.1 mV of the lock, and print the leakage. Below gmin = 1e-16 S the
+stop-mode operating point fails at ss_cold, so both decks run at 1e-16 S, which is still four
+orders of magnitude below R0's conductance. R0 in ``lowcorner`` is the gate's impedance at
+1 pHz, because two operating points resolve a gate of thousands of TOhm only to 0.7 mV.
+
+20. Core drawing faults
+=======================
+
+The first drawing placed the devices ring against ring, and the offset contact rows on the
+shared edges gave 3,428 licon.2 errors in both decks; the devices now stand 0.6 um apart. Two
+metal sides on M0's small ring put two contact rows into a corner (mcon.2), so only the bottom
+side carries metal. Each M1 gate riser overlapped the first VDD shield track and shorted every
+gate to VDD in LVS, so the ON bundle was moved 0.6 um up. The capacitor top-plate tabs were
+drawn below the lowest unit, where the generator's metal4 does not reach, and left every top
+plate open; they now run to the central strip. Once the leg rings were separated, the servo
+leg reached VSS only through the substrate, which LVS refuses, and a metal1 link joins them.
+The IN labels sat on a subcell's metal4 and gave LVS no port shape, so each sits on a small
+square drawn in the top cell.
