@@ -143,5 +143,102 @@ this first cut.
    * - S4
      - A long stop relaxes HOLD towards VBS, which lacks the servo's correction, and the
        gain can be lost after 100 ms under mismatch.
-     - open
-     - Pending. Parking at a buffered copy of HOLD is the proposed fix.
+     - fixed
+     - The hold is guarded (C3 below), and the own rows ``long_stop_col`` and
+       ``long_stop_gain`` cover a 100 ms stop.
+
+3. Review of the first cut
+==========================
+
+The first cut was reviewed from its netlists, benches, waveforms and operating points at the
+corners and crossings. The table below lists its findings (C1 to C8), and those of the review of
+the revised plan (P1 to P5), with the fix taken and the run that covers it. Figures are in
+section 6 of the datasheet and in the README's results table, which name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - M0's conductance was 5.5e-19 S at tt, so every gate and the printed low corner were
+       set by ngspice's gmin.
+     - wrong figure, fails in operation
+     - pr_bias makes VPR from a loop of three M0 replicas at a fixed current density, which
+       puts R0 between 0.81 and 4.0 TOhm at every corner and crossing.
+     - own rows ``pseudo_r_cal`` and ``pseudo_r_row8`` (bench ``pseudo_r``, gmin 1e-15 S);
+       ``lowcorner`` at gmin 1e-16 S prints R0; ``make crossings``
+   * - C2
+     - The settling miss was a V0 kick common to every select.
+     - row failing
+     - V0 comes from a flipped voltage follower with a level-shifted shunt, 560 to 790 Ohm at
+       1.3 MHz. ``settle`` prints the common and the step-dependent parts of its error, reads
+       from a ``.param`` select time, and its step is at least 260 mV at every corner.
+     - ``v0_reg`` at every corner and crossing; ``settle``; ``modes``
+   * - C3
+     - HOLD's off switch saw HOLD minus VBS, so its leakage could move HOLD in a stop.
+     - fails in operation
+     - In hold the OTA follows HOLD through an always-biased follower pair, and the switch's
+       bodies sit on the OTA output. The VBS branch was removed.
+     - ``hold_drift``; own rows ``long_stop_col`` and ``long_stop_gain`` (100 ms at ff_hot,
+       three seeds, from a scan-locked HOLD)
+   * - C4
+     - The analog blocks drew 205 uW.
+     - row failing
+     - Row current 53 uA, follower 15 uA, V0 branch 9.3 uA, VBS branch removed.
+     - ``power`` (analog share). The sequencer's share needs the flow and stays pending.
+   * - C5
+     - The gain bench's select history left the gate below its DC level, 0.4 dB above an
+       independent stop-mode deck, and ff_hot was 40.6 dB.
+     - row at risk
+     - R_col is L = 300 um. ``gain`` runs both gate states and reports the lower.
+     - ``gain`` at every corner; ``make gain-mismatch`` (every row of five seeds at ff_hot)
+   * - C6
+     - The trim LSB of 12.9 mV covered 2.8 sigma of the rows' spread.
+     - row at risk
+     - The longer R_col raises the LSB at COL to 17 to 20 mV.
+     - ``dac_lsb``; ``trim``; ``make trim-seeds`` (50 seeds at tt, codes at 0 or 31)
+   * - C7
+     - The noise and low-corner benches held HOLD through a 1e9 H inductor onto 1 F.
+     - wrong method
+     - The servo's own C_H holds HOLD with the window shut, its DC level set through
+       1e15 Ohm, which the decks state.
+     - ``noise``, ``lowcorner``
+   * - C8
+     - The DC bench recalibrates at each supply and temperature, so it cannot show a change
+       after calibration.
+     - row at risk in operation
+     - Slow drifts are followed by the gates now that R0 is defined. A supply step needs the
+       limit detector, which is not built yet.
+     - pending as ``supply_step``
+   * - P1
+     - The select step of 3.5 mV on a floating gate walks a stopped row.
+     - fails in operation
+     - A PMOS and an NMOS on each gate, driven from the row driver's ON line.
+     - ``select_step`` at every corner; ``long_stop_col``; ``gain`` (gate-state difference)
+   * - P2
+     - At 40 uA M1's gm cannot give 41.5 dB at ff_hot within the settling budget.
+     - blocks gain or settling
+     - The row stays at 53 uA.
+     - ``gain``, ``settle``
+   * - P3
+     - A limit detector on COL trips on small supply steps and in every relock.
+     - fails in operation
+     - The detector is to watch HOLD. It is not built yet.
+     - pending as ``supply_step``
+   * - P4
+     - Row 16's residual in the servo window reaches every row.
+     - row at risk, wrong figure
+     - The calibration row and its code are selected on the falling clk edge of slot 16's
+       phase 3, just after row 16's read. The scan bench compares 24 frames after each step.
+     - ``tests/test_sequencer.py`` (early select and its planted bug); ``scan``
+   * - P5
+     - A sinking follower for V0 had no margin at ss_cold or at ff_hot.
+     - row failing at ff_hot
+     - Sink margin 149 mV at ss_cold, shunt margin 502 mV at ff_hot.
+     - ``v0_reg`` at every corner and at ff 60 C 1.7 V
+
