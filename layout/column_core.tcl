@@ -4,7 +4,7 @@
 
 # ---- device sizes (um) ------------------------------------------------------
 set m1_w    20;   set m1_l    0.5;  set m1_nf  10
-set m2_w    10;   set m2_l    0.35
+set m2_w    5;    set m2_l    0.35; set m2_nf  2
 set mcp_w   13;   set mcp_l   1
 set mcn_w   2.4;  set mcn_l   1
 set m0_w    1;    set m0_l    0.5
@@ -29,6 +29,8 @@ set sel_y0     1.0
 set x_y0       [expr {$sel_y0 + $rows * $pitch}]
 set col_y      [expr {$x_y0 + $rows * $pitch + 1.2}]
 set p_y        [expr {$col_y + 2.4}]
+set trunk_y    [expr {$p_y - 0.3}]
+set trunk_w    0.3
 set on_y0      [expr {$p_y + $m1_w + 3.3}]
 set gate_y0    [expr {$on_y0 + ($rows + 1) * $pitch}]
 set vpr_y      [expr {$gate_y0 + ($rows + 1) * $pitch}]
@@ -37,7 +39,7 @@ set n_y        [expr {$v1_y + 1.6}]
 
 proc finger_width {nf l} { expr {1.14 + $nf * ($l + 0.29)} }
 set m1_cell   [finger_width $m1_nf $m1_l]
-set m2_cell   [finger_width 1 $m2_l]
+set m2_cell   [finger_width $m2_nf $m2_l]
 set mcp_cell  [finger_width 1 $mcp_l]
 set gap       0.6
 set slot      [expr {$m1_cell + $m2_cell + $mcp_cell + 3 * $gap}]
@@ -79,6 +81,13 @@ proc via3 {x y} {
     cut m3 $x $y 0.19
     cut m4 $x $y 0.17
     cut via3 $x $y 0.16
+}
+
+# A lone metal3 landing between via2 and via3 is stretched to the minimum area.
+proc via23 {x y} {
+    via2 $x $y
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.35}] [expr {$x + 0.19}] [expr {$y + 0.35}]
+    via3 $x $y
 }
 
 proc pin {name layer x y} {
@@ -151,18 +160,25 @@ for {set s 0} {$s < [llength $order]} {incr s} {
     vwire m3 [expr {$x + $x_lane}] [expr {$p_y + 2.0}] $xn_y 0.38
     via2 [expr {$x + $x_lane}] $xn_y
 
-    # cascode and select half
+    # cascode and select half, two fingers on one shared drain
+    # The drain strip is left without metal1 and contacted once at its foot,
+    # because full-length metal on COL couples into the sources and the well.
     set cx [expr {$x + $m1_cell + $gap}]
-    device sky130_fd_pr__pfet_01v8 M2_${row}${half} $cx $p_y w $m2_w l $m2_l nf 1 \
-        topc 0 viagb 100
-    set drain_x [expr {$cx + $m2_cell - 0.57}]
-    set pad_x [expr {$cx + $m2_cell / 2.0}]
+    device sky130_fd_pr__pfet_01v8 M2_${row}${half} $cx $p_y w $m2_w l $m2_l nf $m2_nf \
+        topc 0 viagb 100 viasrc 0
+    set finger [expr {$m2_l + 0.29}]
+    set drain_x [expr {$cx + 0.57 + $finger}]
+    if {$s == 0} { set first_drain $drain_x }
+    set pad_x [expr {$cx + 0.57 + $finger / 2.0}]
     via1 [expr {$cx + 0.57}] [expr {$p_y + 2.0}]
-    via1 $drain_x [expr {$p_y + 3.0}]
-    vwire m2 $drain_x [expr {$p_y + 3.0}] [expr {$p_y + 1.45}] 0.38
-    via2 $drain_x [expr {$p_y + 1.45}]
-    vwire m3 $drain_x [expr {$p_y + 1.45}] $col_y 0.38
-    via2 $drain_x $col_y
+    # sources bridged above the drain, gate heads joined below it
+    rect m1 [expr {$cx + 0.455}] [expr {$p_y + $m2_w + 0.6}] [expr {$cx + 0.685 + 2 * $finger}] [expr {$p_y + $m2_w + 0.95}]
+    rect m1 [expr {$pad_x - 0.155}] [expr {$p_y + 0.4}] [expr {$pad_x + $finger + 0.155}] [expr {$p_y + 0.63}]
+    cut mcon $drain_x [expr {$p_y + 1.1}] 0.085
+    via1 $drain_x [expr {$p_y + 1.1}]
+    via2 $drain_x [expr {$p_y + 1.1}]
+    vwire m3 $drain_x [expr {$p_y + 1.1}] $trunk_y 0.38
+    via3 $drain_x $trunk_y
     via1 $pad_x [expr {$p_y + 0.515}]
     hwire m2 [expr {$p_y + 0.515}] $pad_x [expr {$x + $sel_lane}] 0.32
     via2 [expr {$x + $sel_lane}] [expr {$p_y + 0.515}]
@@ -331,7 +347,8 @@ foreach {x w l port} [list $leg_x $fix_w $fix_l VBN $srv_x $srv_w $srv_l HOLD] {
     set cell [finger_width 1 $l]
     rect m1 [expr {$x + $cell - 0.685}] [expr {2.0 + 0.785}] [expr {$x + $cell + 0.115}] [expr {2.0 + 0.785 + $w}]
     via1 [expr {$x + 0.57}] [expr {2.0 + 0.785 + $w - 0.3}]
-    vwire m2 [expr {$x + 0.57}] [expr {2.0 + 0.785 + $w - 0.3}] $col_y 0.32
+    vwire m2 [expr {$x + 0.57}] [expr {2.0 + 0.785 + $w - 0.3}] $trunk_y 0.32
+    via23 [expr {$x + 0.57}] $trunk_y
     via1 [expr {$x + $cell / 2.0}] [expr {2.0 + 0.51}]
     vwire m2 [expr {$x + $cell / 2.0}] [expr {2.0 + 0.51}] 0.2 0.32
     pin $port m2 [expr {$x + $cell / 2.0}] 0.2
@@ -352,8 +369,11 @@ device sky130_fd_pr__res_high_po_0p35 Rcol $rcol_x $rcol_y w 0.35 l $rcol_l \
     viagb 100 viagt 100
 set rcol_top [expr {$rcol_y + $rcol_l + 5.29}]
 via1 [expr {$rcol_x + 0.74}] $col_y
-hwire m2 $col_y 0 [expr {$rcol_x + 0.74}] 0.6
-pin COL m2 [expr {$line_end + 0.5}] $col_y
+vwire m2 [expr {$rcol_x + 0.74}] $col_y $trunk_y 0.32
+via23 [expr {$rcol_x + 0.74}] $trunk_y
+# COL trunk on metal4 above the VDD rail, clear of the switching tracks
+hwire m4 $trunk_y $first_drain [expr {$rcol_x + 0.74}] $trunk_w
+pin COL m4 [expr {$line_end + 0.5}] $trunk_y
 rect m1 [expr {$rcol_x + 0.615}] [expr {$rcol_top - 2.7}] [expr {$rcol_x + 0.865}] [expr {$rcol_top + 0.115}]
 rect m1 [expr {$rcol_x + 0.2}] [expr {$rcol_y - 1.6}] [expr {$rcol_x + 1.3}] [expr {$rcol_y + 0.115}]
 hwire m1 [expr {$rcol_y - 1.1}] $strap_x [expr {$rcol_x + 0.75}] 1.0
