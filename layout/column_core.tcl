@@ -5,8 +5,8 @@
 # ---- device sizes (um) ------------------------------------------------------
 set m1_w    20;   set m1_l    0.5;  set m1_nf  10
 set m2_w    5;    set m2_l    0.35; set m2_nf  2
-set mcp_w   13;   set mcp_l   1
-set mcn_w   2.4;  set mcn_l   1
+set mcp_w   5;    set mcp_l   1
+set mcn_w   2;    set mcn_l   1
 set m0_w    1;    set m0_l    0.5
 set fix_w   12;   set fix_l   8
 set srv_w   9;    set srv_l   8
@@ -192,10 +192,11 @@ for {set s 0} {$s < [llength $order]} {incr s} {
     device sky130_fd_pr__pfet_01v8 Mcp_${row}${half} $kx $p_y w $mcp_w l $mcp_l nf 1 \
         botc 0 viagb 100
     set ktop [expr {$p_y + $mcp_w + 1.31}]
-    via1 [expr {$kx + 0.57}] [expr {$p_y + 7.0}]
-    via1 [expr {$kx + $mcp_cell - 0.57}] [expr {$p_y + 7.0}]
-    rect m2 [expr {$kx + 0.41}] [expr {$p_y + 6.8}] [expr {$on_x + 0.19}] [expr {$p_y + 7.2}]
-    via2 $on_x [expr {$p_y + 7.0}]
+    set kmid [expr {$p_y + 0.785 + $mcp_w / 2.0}]
+    via1 [expr {$kx + 0.57}] $kmid
+    via1 [expr {$kx + $mcp_cell - 0.57}] $kmid
+    rect m2 [expr {$kx + 0.41}] [expr {$kmid - 0.2}] [expr {$on_x + 0.19}] [expr {$kmid + 0.2}]
+    via2 $on_x $kmid
     via1 [expr {$kx + $mcp_cell / 2.0}] [expr {$ktop - 0.515}]
     hwire m2 [expr {$ktop - 0.515}] [expr {$kx + $mcp_cell / 2.0}] $cancel_x 0.32
     via2 $cancel_x [expr {$ktop - 0.515}]
@@ -207,7 +208,7 @@ for {set s 0} {$s < [llength $order]} {incr s} {
     via1 [expr {$kx + $mcp_cell - 0.57}] [expr {$n_y + 0.785 + $mcn_w / 2.0}]
     rect m2 [expr {$kx + 0.41}] [expr {$n_y + 0.585 + $mcn_w / 2.0}] [expr {$on_x + 0.19}] [expr {$n_y + 0.985 + $mcn_w / 2.0}]
     via2 $on_x [expr {$n_y + 0.785 + $mcn_w / 2.0}]
-    vwire m3 $on_x [expr {$p_y + 7.0}] [expr {$n_y + 0.785 + $mcn_w / 2.0}] 0.38
+    vwire m3 $on_x $kmid [expr {$n_y + 0.785 + $mcn_w / 2.0}] 0.38
     via2 $on_x $on_y
     via1 [expr {$kx + $mcp_cell / 2.0}] [expr {$n_y + 0.51}]
     hwire m2 [expr {$n_y + 0.51}] [expr {$kx + $mcp_cell / 2.0}] $cancel_x 0.32
