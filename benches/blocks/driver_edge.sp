@@ -149,40 +149,40 @@ xm2_16 COL  SEL16  X16  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.35 nf=2
 cw16    SEL16   0  10f
 
 * ---- select-step cancelling devices on ON ------------------------------------
-xcp0   ON0   V1 ON0   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn0   ON0   V1 ON0   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp1   ON1   V1 ON1   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn1   ON1   V1 ON1   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp2   ON2   V1 ON2   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn2   ON2   V1 ON2   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp3   ON3   V1 ON3   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn3   ON3   V1 ON3   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp4   ON4   V1 ON4   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn4   ON4   V1 ON4   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp5   ON5   V1 ON5   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn5   ON5   V1 ON5   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp6   ON6   V1 ON6   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn6   ON6   V1 ON6   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp7   ON7   V1 ON7   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn7   ON7   V1 ON7   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp8   ON8   V1 ON8   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn8   ON8   V1 ON8   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp9   ON9   V1 ON9   VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn9   ON9   V1 ON9   0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp10  ON10  V1 ON10  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn10  ON10  V1 ON10  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp11  ON11  V1 ON11  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn11  ON11  V1 ON11  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp12  ON12  V1 ON12  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn12  ON12  V1 ON12  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp13  ON13  V1 ON13  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn13  ON13  V1 ON13  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp14  ON14  V1 ON14  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn14  ON14  V1 ON14  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp15  ON15  V1 ON15  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn15  ON15  V1 ON15  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
-xcp16  ON16  V1 ON16  VDD sky130_fd_pr__pfet_01v8 W=26  L=1 nf=2 ad=3.77 as=7.54 pd=27.16 ps=54.32
-xcn16  ON16  V1 ON16  0   sky130_fd_pr__nfet_01v8 W=4.8 L=1 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xcp0   ON0   V1 ON0   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn0   ON0   V1 ON0   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp1   ON1   V1 ON1   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn1   ON1   V1 ON1   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp2   ON2   V1 ON2   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn2   ON2   V1 ON2   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp3   ON3   V1 ON3   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn3   ON3   V1 ON3   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp4   ON4   V1 ON4   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn4   ON4   V1 ON4   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp5   ON5   V1 ON5   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn5   ON5   V1 ON5   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp6   ON6   V1 ON6   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn6   ON6   V1 ON6   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp7   ON7   V1 ON7   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn7   ON7   V1 ON7   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp8   ON8   V1 ON8   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn8   ON8   V1 ON8   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp9   ON9   V1 ON9   VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn9   ON9   V1 ON9   0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp10  ON10  V1 ON10  VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn10  ON10  V1 ON10  0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp11  ON11  V1 ON11  VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn11  ON11  V1 ON11  0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp12  ON12  V1 ON12  VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn12  ON12  V1 ON12  0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp13  ON13  V1 ON13  VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn13  ON13  V1 ON13  0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp14  ON14  V1 ON14  VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn14  ON14  V1 ON14  0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp15  ON15  V1 ON15  VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn15  ON15  V1 ON15  0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp16  ON16  V1 ON16  VDD sky130_fd_pr__pfet_01v8 W=10  L=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcn16  ON16  V1 ON16  0   sky130_fd_pr__nfet_01v8 W=4   L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- row drivers ------------------------------------------------------------
 xdut     VDDR 0 V0
