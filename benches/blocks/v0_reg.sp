@@ -57,6 +57,8 @@ xdrv    VDDD 0 V0
 +       HI HI HI HI HI SELN5 HI HI HI HI HI HI HI HI HI HI HI
 +       SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
 +       SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16
++       ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8
++       ON9 ON10 ON11 ON12 ON13 ON14 ON15 ON16
 +       row_driver
 vhi     HI    0     {vdd}
 
