@@ -26,23 +26,10 @@ vseln14  SELN14   0  {vdd}
 vseln15  SELN15   0  {vdd}
 vseln16  SELN16   0  {vdd}
 
-* ---- stand-in V0 ------------------------------------------------------------
-* The bias_mirror cell is not in this bench yet. V0 comes from a diode-connected
-* M2 replica at M2's current density (W/10, 6 uA), with its source held
-* 0.225 V below VDD by a kit resistor, so V0 puts each row's x node 0.225 V
-* below VDD. The 5 pF MIM is the decoupling assumed inside bias_mirror.
-xrv0     VDD      XV0  VDD  sky130_fd_pr__res_high_po  W=0.35 L=37.5
-xv0      V0S      V0S  XV0  VDD  sky130_fd_pr__pfet_01v8  W=1   L=0.15 nf=1
-+        ad=0.29  as=0.29  pd=2.58  ps=2.58
-iv0      V0S      0    6u
-xcv0     V0S      0    sky130_fd_pr__cap_mim_m3_1  W=50   L=50   MF=1
+* ---- bias mirror: V1 and the regulated V0 ---------------------------------
+iref     VDD      IREF 5u
+xbias    VDD 0 IREF V1 V0S VBN VBD VCD VBO VBB bias_mirror
 vv0      V0S      V0   0
-
-* ---- stand-in V1 ------------------------------------------------------------
-* Diode-connected M1 replica (W/20, 3 uA), so each selected row carries 60 uA.
-iv1      V1       0    3u
-xv1      V1       V1   VDD  VDD  sky130_fd_pr__pfet_01v8  W=20  L=0.5  nf=1
-+        ad=5.8   as=5.8   pd=40.58 ps=40.58
 
 * ---- rows: M1, M2 and the select wire ---------------------------------------
 vcol     COL      0    0.9
