@@ -4,9 +4,9 @@
 * ----------------------------------------------------------------------------
 
 * The pseudo-resistors and C_H set the DC levels here, not ngspice's junction
-* gmin. 1e-16 S is the lowest gmin at which the stop-mode operating point still
-* converges at ss_cold.
-.option gmin=1e-16
+* gmin. At 1e-16 S the stop-mode operating point of the extracted core needed
+* ngspice's transient fallback at ss_cold, so the deck runs at 1e-15 S.
+.option gmin=1e-15
 
 .include common/held_rows.spice
 
@@ -106,7 +106,7 @@ echo "col_v = $&col_v"
 * The probe current into the gate is the limit of a DC perturbation: two operating
 * points resolve a gate of thousands of TOhm only to the solver's tolerance, near
 * 1 mV, so the gate's impedance is read at 1 pHz instead. It holds M0's channel
-* and its junction in parallel, and gmin's 1e4 TOhm.
+* and its junction in parallel, and gmin's 1e3 TOhm.
 alter iprobe acmag = 1
 ac dec 1 1e-12 1e-11
 let r0_tohm = real(v(xcore.gate8)[0]) / 1e12

@@ -4,9 +4,9 @@
 * ----------------------------------------------------------------------------
 
 * The pseudo-resistors and C_H set the DC levels here, not ngspice's junction
-* gmin. 1e-16 S is the lowest gmin at which the stop-mode operating point still
-* converges at ss_cold.
-.option gmin=1e-16
+* gmin. At 1e-16 S the stop-mode operating point of the extracted core needed
+* ngspice's transient fallback at ss_cold, so the deck runs at 1e-15 S.
+.option gmin=1e-15
 
 .include common/held_rows.spice
 

@@ -10,17 +10,31 @@ ibara-column: trimmed 16-row recording column
 ==============
 
 The column amplifies sixteen AC-coupled electrodes in turn onto one output. Each row has a
-10 pF MIM coupling capacitor, a pseudo-resistor bias and a common-source PMOS input device
+10 pF MIM coupling capacitor, a pseudo-resistor bias (M0) and a common-source PMOS input device
 (M1, W = 400 um, L = 0.5 um) with its source on VDD. The row's PMOS cascode (M2) is its select
-switch, so only the selected row draws current. The rows share the column node COL, which is
-loaded by a 200 kOhm poly resistor and two long NMOS legs. The gain is gm1 times the output
-resistance at COL, about 43 dB at the typical corner.
+switch, so only the selected row draws current (53 uA). The rows share the column node COL,
+which is loaded by a 280 kOhm poly resistor (R_col) and two long NMOS legs. The gain is gm1
+times the output resistance at COL, about 45.5 dB at COL and 43.7 dB at OUT at the typical
+corner.
 
 A seventeenth row, the calibration row, has no electrode. In slot 0 of every frame a
 five-transistor OTA compares COL with VCM and corrects the gate of the servo leg, which holds
-its level on a 10 pF capacitor for the other sixteen slots. A 5-bit current DAC, loaded with
-the code of the selected slot at every select, centres each row. A native NMOS follower drives
-OUT into 2 pF.
+its level on a 10 pF capacitor for the other sixteen slots. In hold the OTA follows HOLD and
+drives the switch's far side and bodies, so the switch carries no leakage. A 5-bit current DAC,
+loaded with the code of the selected slot at every select, centres each row. A native NMOS
+follower drives OUT into 2 pF.
+
+V0, the on-level of the select lines, comes from a flipped voltage follower whose output
+impedance is under 800 Ohm up to 1.3 MHz, so the select charge of each edge leaves no error at
+the read. VPR comes from a loop of three M0 replicas at a fixed current density, which holds
+each pseudo-resistor between 0.8 and 4 TOhm over process, supply and temperature. Each row
+carries a PMOS and an NMOS whose gates are on the row's gate and whose sources and drains are on
+the row driver's ON line, which rises at the select. They cancel the charge that M1's channel
+moves at each select, so a stopped row keeps its level.
+
+The core (seventeen rows with their capacitors, R_col and the legs) is drawn with the kit's
+device generators, in a mirrored order with the calibration row in the middle and a ring of
+dummy capacitor units, and the column's figures are simulated on its extraction.
 
 2. Ports
 ========
@@ -68,7 +82,7 @@ The macro has the ports listed below.
      - slot now on OUT
    * - sample
      - output
-     - high in phase 3 of every slot (293 ns to the end of the slot)
+     - high in phase 3 of every slot (293 ns to the end of the slot, to 342 ns in slot 16)
    * - valid
      - output
      - low through every calibration pass, release and relock
@@ -102,6 +116,11 @@ A frame is seventeen slots of four clk periods (390.6 ns). The select and the DA
 together on the rising clk edge that starts phase 0. OUT is read 340 ns after the select. In
 continuous scanning the servo window opens on the rising edge of phase 3 of slot 0 (293 ns) and
 closes on the next falling clk edge (342 ns), 49 ns before the next select.
+
+Note that the calibration row and its code are selected early, on the falling clk edge of
+phase 3 of slot 16 (342 ns), just after row 16 has been read, so that row 16's step has settled
+further before the servo window. ``sample`` ends at that edge in slot 16, and ``slot`` still
+reads 16 until the next rising edge.
 
 The modes are listed below, highest priority first. A calibration pass follows reset release,
 every cal request and every stop exit. A stop request waits until release and relock have ended.
@@ -146,8 +165,9 @@ every cal request and every stop exit. A stop request waits until release and re
      - while stop is high
 
 Every row is deselected for the first four release frames while its gate is still held at
-V1, because the gate steps by about 3.5 mV when its row is selected. All seventeen gates then
-freeze in the same state, and the servo removes the common step during relock.
+V1, so that all seventeen gates freeze in the same select state, and the servo removes any
+common step during relock. In stop mode the servo's hold is guarded and the select step is
+cancelled in each row, so a stopped row keeps its level for the length of a stop.
 
 5. Production trim
 ==================
@@ -254,3 +274,178 @@ The rows' offsets before trim were 51 to 72 mV sigma over five seeds, and 3.3 to
 it. The main curves are in ``doc/plots`` (``response_tt.png``, the stop-mode response of row 8,
 and ``scan_tt.png``, OUT while scanning with 1 mV steps), drawn by ``doc/plots/make_plots.py``
 from the waveforms of the same CI run.
+
+7. Crossings
+============
+
+Each block's shortest bench was run once, outside CI, at the crossings of process, supply,
+temperature and passives that the specification's ranges allow (``make crossings`` on commit
+0dcfeda, the row driver bench again on commit ebf8aa0, which takes its V0 from the regulator in
+place of a stand-in that gave 14.9 ns at fs). The gain is on the extracted core, every other
+figure on the blocks' schematics. Every figure met its budget, so no crossing was added as a
+corner. The crossings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - R and C
+   * - ss_hot_low
+     - ss
+     - 1.7
+     - 60
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.7
+     - 60
+     - typical
+   * - sf
+     - sf
+     - 1.8
+     - 25
+     - typical
+   * - fs
+     - fs
+     - 1.8
+     - 25
+     - typical
+   * - tt_rc_high
+     - tt
+     - 1.8
+     - 25
+     - both high
+   * - tt_rc_low
+     - tt
+     - 1.8
+     - 25
+     - both low
+
+The figures at each crossing are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_hot_low
+     - ff_hot_low
+     - sf
+     - fs
+     - tt_rc_high
+     - tt_rc_low
+     - Budget
+   * - ``bias_op``, row current (uA)
+     - 55.3
+     - 54.7
+     - 56.3
+     - 54.2
+     - 55.3
+     - 55.2
+     - about 53
+   * - ``v0_reg``, sink margin (mV)
+     - 269
+     - 297
+     - 243
+     - 421
+     - 286
+     - 384
+     - at least 100
+   * - ``v0_reg``, shunt margin (mV)
+     - 877
+     - 755
+     - 841
+     - 806
+     - 870
+     - 771
+     - at least 100
+   * - ``v0_reg``, output impedance at 1.3 MHz (Ohm)
+     - 793
+     - 749
+     - 609
+     - 694
+     - 723
+     - 580
+     - at most 1000
+   * - ``pseudo_r``, R0 of row 8 (TOhm)
+     - 1.77
+     - 0.81
+     - 4.01
+     - 0.87
+     - 1.90
+     - 1.89
+     - 0.3 to 10
+   * - ``prbias_ramp``, release ramp (us)
+     - 3.40
+     - 3.30
+     - 2.22
+     - 4.17
+     - 3.40
+     - 2.75
+     - at least 1
+   * - ``prbias_ramp``, release step at the gate (mV)
+     - 0.008
+     - 0.000
+     - 0.012
+     - 0.005
+     - 0.018
+     - 0.009
+     - at most 0.2
+   * - ``driver_edge``, select edge (ns)
+     - 1.18
+     - 0.83
+     - 1.16
+     - 1.32
+     - 0.93
+     - 0.93
+     - at most 5
+   * - ``select_step``, step at the gate (mV)
+     - 0.30
+     - 0.34
+     - 0.38
+     - 0.42
+     - 0.40
+     - 0.40
+     - at most 0.7
+   * - ``dac_lsb``, LSB current (nA)
+     - 82.0
+     - 84.9
+     - 84.2
+     - 82.7
+     - 83.5
+     - 83.5
+     - monotonic
+   * - ``servo_loop``, phase margin (deg)
+     - 71.5
+     - 69.4
+     - 67.8
+     - 69.6
+     - 66.9
+     - 70.9
+     - at least 60
+   * - ``hold_drift``, HOLD drift in 100 ms (mV)
+     - 0.065
+     - 0.049
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
+     - at most 1
+   * - ``buffer_ac``, follower time constant (ns)
+     - 2.17
+     - 2.06
+     - 1.96
+     - 2.01
+     - 1.98
+     - 1.98
+     - at most 12
+   * - ``gain``, gain at OUT (dB)
+     - 42.9
+     - 43.3
+     - 43.8
+     - 43.6
+     - 44.7
+     - 42.4
+     - at least 40

@@ -17,10 +17,11 @@ row, and a native follower drives 2 pF. A SystemVerilog sequencer scans seventee
           trim_dac (code) ------------------------------------- COL ---- out_buffer -- OUT (2 pF)
           R_col to VSS, fixed leg (VBN), servo leg (HOLD) ---------+
                                                                    |
-          servo: OTA(COL, VCM) -- T-switch (window) -- HOLD (C_H 10 pF), parked at VBS
-          bias_mirror (IREF 5 uA): V1, V0, VBN, VBS, DAC, OTA and buffer biases
-          pr_bias: VPR above V1, or VSS under calibration, with a release ramp
-          sequencer: slots, codes, window, modes
+          servo: OTA(COL, VCM) -- switch (window) -- HOLD (C_H 10 pF), guarded in hold
+          bias_mirror (IREF 5 uA): V1, regulated V0, VBN, DAC, OTA and buffer biases
+          pr_bias: VPR from an M0 replica loop, or VSS under calibration, with a release ramp
+          row_driver: SEL_k between VDD and V0, and ON_k to each row's select-step cancelling pair
+          sequencer: slots, codes, window, modes, early calibration select
 ```
 
 ## Results
@@ -54,17 +55,22 @@ and after trim 3.3 to 4.3 mV (the trim bench's own `spread_before_mv` and `sprea
 The sign-off is the machine's `signoff` command, which this project needs and does not contain.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, with its reason. The project also uses ngspice 45 with
-XSPICE `d_cosim`, xschem, Icarus Verilog, Yosys and the sky130A kit under `$PDK_ROOT`, as installed on
-the machine, and Python 3 with numpy and pytest from PyPI.
+XSPICE `d_cosim`, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the sky130A kit under
+`$PDK_ROOT`, as installed on the machine, and Python 3 with numpy and pytest from PyPI (matplotlib
+for the plots).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the leaf cells, compiles the sequencer and runs the column scanning at tt (`signoff sim signoff/column.toml scan --corner tt`, about 11 CPU-minutes). |
+| `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the column scanning at tt (`signoff sim signoff/column.toml scan --corner tt`, about 12 CPU-minutes). |
+| `make bench BENCH=gain CORNER=ff_hot` | Runs one bench at one corner. |
 | `make test` | Builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. |
 | `make trim` | Runs the production trim at tt. `python -m ibara_column.trim --header H --netlist N` runs it on any header and netlist. |
-| `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms. |
+| `make crossings` | Runs each block's shortest bench at the six crossings of `crossings/crossings.toml` (outside CI). |
+| `make trim-seeds` | Runs the production trim over 50 mismatch seeds at tt and counts the row codes that end at 0 or 31 (outside CI). |
+| `make gain-mismatch` | Runs every row's gain under mismatch at ff_hot, five seeds (outside CI). |
+| `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
 `.ci/run` installs what the tests use and calls `make test`. One whole run on a clean clone took
 21 min 59 s on this 8-core machine, 123 CPU-minutes (the CI run of commit 6d70210). On a 2-core
@@ -75,10 +81,12 @@ machine it will take about three times as long.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells: column_core, row_driver, trim_dac, pr_bias, bias_mirror, servo, out_buffer |
+| `layout/` | `column_core.tcl`, the Magic script that draws the core with the kit's device generators |
+| `crossings/` | `crossings.toml`, the crossings and the 50-seed trim run, outside CI |
 | `spice/` | `column_analog.spice` (every analog block), `column.spice` (with the sequencer), `sequencer.spice` (d_cosim bridge) |
 | `rtl/` | `sequencer.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks of every row, block benches in `blocks/` |
-| `ibara_column/` | production trim, waveform measurements, scan waveforms, gain spread |
-| `signoff/` | `column.toml`, the locked `column.limits.toml`, `pending` |
+| `ibara_column/` | production trim, waveform measurements, scan waveforms, gain spread, long stop |
+| `signoff/` | `column.toml` and `column_core.toml`, their locked limits files, `pending` |
 | `tests/` | pytest, the sequencer testbench, planted faults |
 | `doc/` | datasheet, design review, design failures, `plots/` and the script that draws them |
