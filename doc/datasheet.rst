@@ -14,7 +14,7 @@ The column amplifies sixteen AC-coupled electrodes in turn onto one output. Each
 (M1, W = 400 um, L = 0.5 um) with its source on VDD. The row's PMOS cascode (M2) is its select
 switch, so only the selected row draws current (53 uA). The rows share the column node COL,
 which is loaded by a 280 kOhm poly resistor (R_col) and two long NMOS legs. The gain is gm1
-times the output resistance at COL, about 45.5 dB at COL and 43.7 dB at OUT at the typical
+times the output resistance at COL, about 44.7 dB at COL (core alone) and 43.7 dB at OUT at the typical
 corner.
 
 A seventeenth row, the calibration row, has no electrode. In slot 0 of every frame a
@@ -198,13 +198,18 @@ The table is written whole or not at all. A missing or unreadable netlist, a fai
 or a bad table stops the trim with a non-zero exit.
 
 6. Electrical characteristics
-=============================
+============================
 
-The figures below were simulated on the schematic, with estimated wire loads on COL and the
-select lines and with junction areas on every device. None is from an extracted layout yet.
-Each names the ``signoff`` run that printed it.
+The figures below were simulated with column_core from its Magic extraction and the other
+blocks from their schematics, with junction areas on every device. They come from the CI run of
+commit ebf8aa0 (clean clone, ``CI=true bash .ci/run``, 2026-12-23), except noise and the low
+corner, which come from ``signoff sim`` runs of the same benches at gmin = 1e-15 S on commit
+fad3660, because at the CI run's 1e-16 S the stop-mode operating point at ss_cold needed
+ngspice's transient fallback. The scan row is open: compared 24 frames after each step, the
+data rows drift against the calibration row, and on the extracted core the run did not finish
+within signoff's 30 minutes (``signoff/pending``).
 
-The table below lists the rows of the specification as printed by the CI run of commit 861c0bc (clean clone, ``CI=true bash .ci/run``, 2026-12-22).
+The table below lists the rows of the specification and the own rows.
 
 .. list-table::
    :header-rows: 1
@@ -216,64 +221,91 @@ The table below lists the rows of the specification as printed by the CI run of 
      - Max
      - Limit
    * - Gain, IN to OUT, 1 kHz
-     - stop mode, electrode model, 2 pF
-     - 40.6 dB (ff_hot)
-     - 42.2 dB
-     - 43.5 dB (ss_cold)
+     - stop mode, electrode model, 2 pF, lower of two gate states
+     - 42.16 dB (ff_hot)
+     - 43.72 dB
+     - 44.94 dB (ss_cold)
      - at least 40 dB
    * - Input-referred noise, 10 Hz to 10 kHz
      - ``.noise`` estimate, electrode included
-     - 4.07 uVrms (ss_cold)
-     - 4.29 uVrms
-     - 4.55 uVrms (ff_hot)
+     - 4.40 uVrms (ss_cold)
+     - 4.69 uVrms
+     - 5.02 uVrms (ff_hot)
      - at most 10 uVrms
    * - Low-frequency corner
-     - pseudo-resistors off
-     - 0.013 Hz
-     - 0.014 Hz
-     - 0.019 Hz
+     - pseudo-resistors high, gmin 1e-15 S
+     - 0.0031 Hz (ss_cold)
+     - 0.0071 Hz
+     - 0.0166 Hz (ff_hot)
      - at most 2 Hz
    * - Settling error 340 ns after a select
-     - 200 mV step with code change
-     - 2.99 mV
-     - 3.24 mV
-     - 3.35 mV
-     - at most 2 mV (missed)
+     - 258 to 282 mV step with code change
+     - 0.56 mV (ff_hot)
+     - 0.83 mV
+     - 0.97 mV (ss_cold)
+     - at most 2 mV
    * - Column level after trim
      - 0 to 60 C, 1.7 to 1.9 V, 5 seeds
-     -
-     -
-     - 29.3 mV
+     - 13.2 mV
+     - 
+     - 31.0 mV
      - at most 60 mV
    * - Row-to-row gain sigma
      - 10 seeds, tt
-     -
-     -
-     - 0.256 dB
+     - 0.050 dB
+     - 
+     - 0.219 dB
      - at most 0.5 dB
    * - Analog power while scanning
      - tt, OUT into 2 pF, IREF at VDD
-     -
-     - 204.8 uW
-     -
-     - 260 uW with the sequencer
+     - 
+     - 177.7 uW
+     - 
+     - 260 uW with the sequencer (not yet judged)
    * - Servo phase margin
      - window open
-     - 66.8 deg
-     - 69.0 deg
-     - 71.8 deg
+     - 65.1 deg (ss_cold)
+     - 68.5 deg
+     - 71.6 deg (ff_hot)
      - at least 60 deg
    * - Start-up lock
      - supply ramp under reset
-     - 31.9 us
-     - 31.9 us
-     - 40.9 us
+     - 34.1 us (tt)
+     - 34.1 us
+     - 43.2 us (ss_cold)
      - at most 100 us
+   * - Pseudo-resistance R0
+     - calibration row and row 8
+     - 0.91 TOhm (ff_hot)
+     - 1.90 TOhm
+     - 3.80 TOhm (ss_cold)
+     - 0.3 to 10 TOhm
+   * - COL walk in a 100 ms stop
+     - ff_hot, 3 seeds, from a scan lock
+     - 1.79 mV
+     - 
+     - 3.31 mV
+     - at most 20 mV
+   * - Gain after a 100 ms stop
+     - ff_hot, 3 seeds
+     - 41.71 dB
+     - 
+     - 42.03 dB
+     - at least 40 dB
+   * - Core gain, electrode to COL
+     - drawn core alone, extracted
+     - 43.20 dB (ff_hot)
+     - 44.65 dB
+     - 45.84 dB (ss_cold)
+     - at least 40 dB
 
-The rows' offsets before trim were 51 to 72 mV sigma over five seeds, and 3.3 to 4.3 mV after
-it. The main curves are in ``doc/plots`` (``response_tt.png``, the stop-mode response of row 8,
-and ``scan_tt.png``, OUT while scanning with 1 mV steps), drawn by ``doc/plots/make_plots.py``
-from the waveforms of the same CI run.
+The rows' offsets before trim were 68 to 97 mV sigma over five seeds, and 3.2 to 6.1 mV after
+it. Over 50 seeds (``make trim-seeds``, commit 0dcfeda) no row code ended at 0 or 31, and every
+row of five seeds at ff_hot read between 41.57 and 42.47 dB (``make gain-mismatch``, commit
+ebf8aa0). The main curves are in ``doc/plots`` (``response_tt.png``, the stop-mode response of
+row 8, and ``scan_tt.png``, OUT while scanning), drawn by ``doc/plots/make_plots.py`` from a
+sign-off run's waveforms. They were drawn from the first cut's CI run and are not redrawn yet,
+because the scan run on the extracted core did not finish.
 
 7. Crossings
 ============
@@ -449,3 +481,20 @@ The figures at each crossing are given below.
      - 44.7
      - 42.4
      - at least 40
+
+8. Drawn core
+=============
+
+The core is drawn by ``layout/column_core.tcl`` with Magic's device generators. The rows sit
+in a mirrored order (1 to 8, the calibration row, 9 to 16, then the same in reverse), so each
+row's two halves share one centroid, with a dummy device at each end. Each coupling capacitor is
+nine MIM units of 23.3 um, and the array has a ring of dummy units. COL runs on metal4 at the
+minimum width above the VDD rail, which keeps its wiring at 102 fF. The core is 214,000 um2 and
+passes DRC in KLayout's and Magic's rules and LVS (``signoff run signoff/column_core.toml``,
+SIGNOFF PASS in the CI run of commit ebf8aa0). The planted fault ``swapped_gate_stubs`` swaps
+two rows' gate stubs and is caught by LVS.
+
+.. figure:: plots/column_core.png
+
+   Figure 1. The drawn column core (drawn by ``doc/plots/draw_core.py``).
+

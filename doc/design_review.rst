@@ -177,7 +177,7 @@ section 6 of the datasheet and in the README's results table, which name their r
      - row failing
      - V0 comes from a flipped voltage follower with a level-shifted shunt, 560 to 790 Ohm at
        1.3 MHz. ``settle`` prints the common and the step-dependent parts of its error, reads
-       from a ``.param`` select time, and its step is at least 260 mV at every corner.
+       from a ``.param`` select time, and its step is at least 257 mV at every corner.
      - ``v0_reg`` at every corner and crossing; ``settle``; ``modes``
    * - C3
      - HOLD's off switch saw HOLD minus VBS, so its leakage could move HOLD in a stop.
@@ -235,7 +235,9 @@ section 6 of the datasheet and in the README's results table, which name their r
      - row at risk, wrong figure
      - The calibration row and its code are selected on the falling clk edge of slot 16's
        phase 3, just after row 16's read. The scan bench compares 24 frames after each step.
-     - ``tests/test_sequencer.py`` (early select and its planted bug); ``scan``
+     - ``tests/test_sequencer.py`` (early select and its planted bug); ``scan``, which is
+       open: compared 24 frames after each step it reads a drift of the data rows, and on the
+       extracted core it does not finish within 30 minutes
    * - P5
      - A sinking follower for V0 had no margin at ss_cold or at ff_hot.
      - row failing at ff_hot

@@ -216,3 +216,41 @@ plate open; they now run to the central strip. Once the leg rings were separated
 leg reached VSS only through the substrate, which LVS refuses, and a metal1 link joins them.
 The IN labels sat on a subcell's metal4 and gave LVS no port shape, so each sits on a small
 square drawn in the top cell.
+
+21. Settling on the extracted core
+==================================
+
+With the column simulated on the first drawing, ``settle`` read 7.9 mV at tt against 0.66 mV
+on the schematic. Stripping COL's wiring from the extracted netlist gave 0.31 mV, and a lumped
+60 fF in its place 1.56 mV at tt and 2.1 mV at ss_cold, so COL's 175 fF of wiring was the cause.
+The trunk moved to minimum-width metal4 above the VDD rail, and each cascode half became two
+fingers on one bare drain strip, which brought COL to 102 fF and ``settle`` to 0.56 to 0.97 mV.
+
+22. Select step over-cancelled on the extracted core
+====================================================
+
+On the extraction the select step read +1.25 to +1.87 mV, because about 7 fF of wiring from each
+row's ON line to its gate adds to the cancelling devices. The PMOS was cut from W = 26 um to
+10 um and the NMOS from 4.8 um to 4 um, which gives 0.22 to 0.44 mV at the three corners and
+0.30 to 0.42 mV at the six crossings (``select_step``). At W = 2.5 um a half the drawing left the
+cancelling PMOS's source and drain open, because their contacts were placed for the wider
+device; they are now placed from the device's width.
+
+23. Stop-mode operating point on the extracted core
+===================================================
+
+In the CI run of commit ebf8aa0 the ``noise`` and ``lowcorner`` operating points at ss_cold
+converged only through ngspice's transient fallback at gmin = 1e-16 S, and ``noise`` read
+84.9 uVrms. At 1e-15 S, still about 250 times below R0's conductance, gmin stepping converges and
+``noise`` reads 4.40 uVrms there.
+
+24. Scan compared 24 frames after its steps
+===========================================
+
+Compared 24 frames after each step, the data rows drift against the calibration row by about
+0.6 mV at OUT a frame at ff_hot (schematic core, commit db3f098), so the quiet slots move by up
+to 21.7% of a stepped row's change and no row passes. The calibration row, which has no
+electrode, does not drift, which points at the bench's 25 us calibration pass, far shorter than
+the electrode's 457 us time constant. This is one attempt. On the extracted core the run did not
+finish within 30 minutes. The row stays open.
+

@@ -26,29 +26,41 @@ row, and a native follower drives 2 pF. A SystemVerilog sequencer scans seventee
 
 ## Results
 
-Every figure below comes from the CI run of commit 861c0bc (clean clone, `CI=true bash .ci/run`,
-2026-12-22), and the CI run of commit 6d70210 printed the same figures. All are simulated on the
-schematic with junction areas and estimated wire loads. No figure is from an extracted layout or from the model yet. Mismatch rows use
+The figures below come from the CI run of commit ebf8aa0 (clean clone, `CI=true bash .ci/run`,
+2026-12-23), except noise and the low corner, which come from `signoff sim` runs of the same
+benches at gmin = 1e-15 S on commit fad3660 (the CI run used 1e-16 S, at which the stop-mode
+operating point at ss_cold needed ngspice's transient fallback and noise read 84.9 uVrms there).
+column_core is simulated from its Magic extraction and the other blocks from their schematics,
+with junction areas on every device. No figure is from the model yet. Mismatch rows use
 signoff's fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| gain at 1 kHz, stop mode (dB) | >= 40 | 42.23 | 43.49 | 40.62 | met |
-| input noise 10 Hz to 10 kHz, `.noise` estimate (uVrms) | <= 10 (stretch 6) | 4.29 | 4.07 | 4.55 | met, stretch met |
-| low-frequency corner (Hz) | <= 2 | 0.014 | 0.013 | 0.019 | met |
-| settling 340 ns after a 200 mV select (mV) | <= 2 | 3.24 | 2.99 | 3.35 | missed, pending |
-| column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 29.3 worst | | | met |
-| row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.256 worst | | | met |
-| power while scanning (uW) | <= 260 | 204.8 analog only | | | pending, the sequencer's share comes with the flow |
-| scan: rows passing | 16 | 16 | 16 | 16 | met |
-| modes: checks passed | 6 | 5 | | | missed, pending |
-| servo phase margin (deg) | >= 60 | 69.0 | 66.8 | 71.8 | met |
-| start-up lock (us) | <= 100 | 31.9 | 40.9 | 32.6 | met |
+| gain at 1 kHz, stop mode, lower of two gate states (dB) | >= 40 | 43.72 | 44.94 | 42.16 | met, extracted core |
+| input noise 10 Hz to 10 kHz, `.noise` estimate (uVrms) | <= 10 (stretch 6) | 4.69 | 4.40 | 5.02 | met, stretch met, extracted core |
+| low-frequency corner (Hz) | <= 2 | 0.0071 | 0.0031 | 0.0166 | met, extracted core |
+| settling 340 ns after a select, 258 to 282 mV step (mV) | <= 2 | 0.83 | 0.97 | 0.56 | met, extracted core |
+| column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 31.0 worst | | | met |
+| row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.219 worst | | | met |
+| power while scanning (uW) | <= 260 | 177.7 analog only | | | pending, the sequencer's share comes with the flow |
+| scan: rows passing, compared 24 frames after each step | 16 | timed out | timed out | timed out | pending (see `signoff/pending`) |
+| modes: checks passed | 6 | 6 | | | met |
+| servo phase margin (deg) | >= 60 | 68.5 | 65.1 | 71.6 | met |
+| start-up lock (us) | <= 100 | 34.1 | 43.2 | 35.4 | met |
 | data row ready after the 3.0 ms pass (us) | <= 4000 | 3050.5 | 3050.5 | 3050.5 | met |
+| own row `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met |
+| own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.31 worst, 41.71 worst | met |
+| core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.65 | 45.84 | 43.20 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
 | model gain error, crosstalk, logic bench, flow | | | | | not built, pending |
 
-Before trim the rows' offsets from the calibration row were 51 to 72 mV sigma over the five seeds,
-and after trim 3.3 to 4.3 mV (the trim bench's own `spread_before_mv` and `spread_after_mv`).
+Before trim the rows' offsets from the calibration row were 68 to 97 mV sigma over the five seeds,
+and after trim 3.2 to 6.1 mV (the trim bench's own `spread_before_mv` and `spread_after_mv`).
+The drawn core passes DRC in KLayout's and Magic's rules and LVS, and is 214,000 um2.
+
+Runs outside CI, each recorded with its commit: `make trim-seeds` (commit 0dcfeda) left no row
+code at 0 or 31 in 50 seeds, with the spread after trim 3.2 to 7.6 mV sigma; `make gain-mismatch`
+(commit ebf8aa0) read every row of five seeds at ff_hot between 41.57 and 42.47 dB; `make
+crossings` (commit 0dcfeda) met every budget at the six crossings (datasheet, section 7).
 
 ## Tools
 
@@ -63,7 +75,7 @@ for the plots).
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the column scanning at tt (`signoff sim signoff/column.toml scan --corner tt`, about 12 CPU-minutes). |
+| `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the column scanning at tt (`signoff sim signoff/column.toml scan --corner tt`; on the extracted core it did not finish within 30 minutes). |
 | `make bench BENCH=gain CORNER=ff_hot` | Runs one bench at one corner. |
 | `make test` | Builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. |
 | `make trim` | Runs the production trim at tt. `python -m ibara_column.trim --header H --netlist N` runs it on any header and netlist. |
@@ -72,9 +84,10 @@ for the plots).
 | `make gain-mismatch` | Runs every row's gain under mismatch at ff_hot, five seeds (outside CI). |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
-`.ci/run` installs what the tests use and calls `make test`. One whole run on a clean clone took
-21 min 59 s on this 8-core machine, 123 CPU-minutes (the CI run of commit 6d70210). On a 2-core
-machine it will take about three times as long.
+`.ci/run` installs what the tests use and calls `make test`. The last whole run on a clean clone
+(commit ebf8aa0) took 49 min 14 s on this 8-core machine, 274 CPU-minutes, over the 30 minutes
+aimed at: the three scan runs on the extracted core each used signoff's full 30 minutes without
+finishing. On a 2-core machine it will take far longer.
 
 ## Files
 
