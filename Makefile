@@ -83,9 +83,19 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole; the pending list is printed even when one fails.
+# Every configuration runs whole, side by side, each into its own log; the logs and the
+# pending list are printed even when one fails.
+LOGS        := $(BUILD)/logs
+
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p $(LOGS); \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	    ( signoff run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	    echo "---- signoff run $$config ----"; cat $(LOGS)/$$name.log; \
+	    test "$$(cat $(LOGS)/$$name.status 2>/dev/null)" = 0 || { echo "$$config: exit $$(cat $(LOGS)/$$name.status 2>/dev/null || echo missing)"; status=1; }; \
+	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 clean:

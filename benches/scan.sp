@@ -1,6 +1,6 @@
 * scan: the whole column scanning with its sequencer, steps on alternate rows
 * ----------------------------------------------------------------------------
-* scan.sp: scan with 1 mV steps on even rows, then on odd rows
+* scan.sp: scan with 1 mV steps on the even or the odd rows at tstep
 * ----------------------------------------------------------------------------
 
 .include ../spice/column.spice
@@ -40,23 +40,26 @@ vrow2  stop_row2 0 0
 vrow3  stop_row3 0 0
 vrow4  stop_row4 0 0
 
-* ---- electrodes: +-1 mV on even rows at 125 us, on odd rows at 298 us -------------------
-vs1  S1  0 pwl(0 0 298u 0 298.1u 1m)
-vs2  S2  0 pwl(0 0 125u 0 125.1u 1m)
-vs3  S3  0 pwl(0 0 298u 0 298.1u -1m)
-vs4  S4  0 pwl(0 0 125u 0 125.1u -1m)
-vs5  S5  0 pwl(0 0 298u 0 298.1u 1m)
-vs6  S6  0 pwl(0 0 125u 0 125.1u 1m)
-vs7  S7  0 pwl(0 0 298u 0 298.1u -1m)
-vs8  S8  0 pwl(0 0 125u 0 125.1u -1m)
-vs9  S9  0 pwl(0 0 298u 0 298.1u 1m)
-vs10 S10 0 pwl(0 0 125u 0 125.1u 1m)
-vs11 S11 0 pwl(0 0 298u 0 298.1u -1m)
-vs12 S12 0 pwl(0 0 125u 0 125.1u -1m)
-vs13 S13 0 pwl(0 0 298u 0 298.1u 1m)
-vs14 S14 0 pwl(0 0 125u 0 125.1u 1m)
-vs15 S15 0 pwl(0 0 298u 0 298.1u -1m)
-vs16 S16 0 pwl(0 0 125u 0 125.1u -1m)
+* ---- electrodes: +-step_even on even rows, +-step_odd on odd rows, both at tstep ----------
+* The command bench (ibara_column/scanrun.py) runs this deck three times side by side:
+* no step, even rows stepped and odd rows stepped, each from the same reset state.
+.param tstep=125u step_even=1m step_odd=0
+vs1  S1  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_odd})
+vs2  S2  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_even})
+vs3  S3  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_odd})
+vs4  S4  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_even})
+vs5  S5  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_odd})
+vs6  S6  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_even})
+vs7  S7  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_odd})
+vs8  S8  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_even})
+vs9  S9  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_odd})
+vs10 S10 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_even})
+vs11 S11 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_odd})
+vs12 S12 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_even})
+vs13 S13 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_odd})
+vs14 S14 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_even})
+vs15 S15 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_odd})
+vs16 S16 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_even})
 xe1  S1  IN1  electrode
 xe2  S2  IN2  electrode
 xe3  S3  IN3  electrode
@@ -82,11 +85,34 @@ xdut VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15 IN1
 + slot0 slot1 slot2 slot3 slot4 sample valid column
 cload OUT 0 2p
 
+* ---- solver ----------------------------------------------------------------------------
+* The gates float on TOhm for hundreds of microseconds, so whatever charge the solver leaves
+* unbalanced at each converged time point stays on them. Over the 25 compared frames the
+* gates moved by 6 to 12 uV at reltol 3e-4, 2.5 to 3.3 uV at 1e-4 and 1.2 to 1.8 uV at 3e-5
+* (run without a step, tt), which at about 175 V/V reads as 0.2 to 2 mV at OUT, the size of
+* the 1% limit (doc/failures.rst, notes 25 and 26). The charge and current tolerances keep the
+* femtoampere leakage of the gates resolved.
+.option abstol=1e-15 chgtol=1e-17 reltol=3e-5
+
 .control
 save v(OUT) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid)
-tran 2n 471u 112.5u 5n
++ v(xdut.xanalog.xcore.gate0) v(xdut.xanalog.xcore.gate1) v(xdut.xanalog.xcore.gate2)
++ v(xdut.xanalog.xcore.gate3) v(xdut.xanalog.xcore.gate4) v(xdut.xanalog.xcore.gate5)
++ v(xdut.xanalog.xcore.gate6) v(xdut.xanalog.xcore.gate7) v(xdut.xanalog.xcore.gate8)
++ v(xdut.xanalog.xcore.gate9) v(xdut.xanalog.xcore.gate10) v(xdut.xanalog.xcore.gate11)
++ v(xdut.xanalog.xcore.gate12) v(xdut.xanalog.xcore.gate13) v(xdut.xanalog.xcore.gate14)
++ v(xdut.xanalog.xcore.gate15) v(xdut.xanalog.xcore.gate16)
+tran 10n 300u 112.5u 20n
 rusage time
-linearize v(OUT) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid)
+* the solver's own time points, not a fixed grid: row 16 is read at 340 ns, 2 ns before
+* the calibration row's early select, and a grid point past that edge would blur the read
+set wr_singlescale
 wrdata scan_waves.txt v(OUT) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid)
++ v(xdut.xanalog.xcore.gate0) v(xdut.xanalog.xcore.gate1) v(xdut.xanalog.xcore.gate2)
++ v(xdut.xanalog.xcore.gate3) v(xdut.xanalog.xcore.gate4) v(xdut.xanalog.xcore.gate5)
++ v(xdut.xanalog.xcore.gate6) v(xdut.xanalog.xcore.gate7) v(xdut.xanalog.xcore.gate8)
++ v(xdut.xanalog.xcore.gate9) v(xdut.xanalog.xcore.gate10) v(xdut.xanalog.xcore.gate11)
++ v(xdut.xanalog.xcore.gate12) v(xdut.xanalog.xcore.gate13) v(xdut.xanalog.xcore.gate14)
++ v(xdut.xanalog.xcore.gate15) v(xdut.xanalog.xcore.gate16)
 .endc
 .end

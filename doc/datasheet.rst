@@ -205,9 +205,12 @@ blocks from their schematics, with junction areas on every device. They come fro
 commit ebf8aa0 (clean clone, ``CI=true bash .ci/run``, 2026-12-23), except noise and the low
 corner, which come from ``signoff sim`` runs of the same benches at gmin = 1e-15 S on commit
 fad3660, because at the CI run's 1e-16 S the stop-mode operating point at ss_cold needed
-ngspice's transient fallback. The scan row is open: compared 24 frames after each step, the
-data rows drift against the calibration row, and on the extracted core the run did not finish
-within signoff's 30 minutes (``signoff/pending``).
+ngspice's transient fallback. The scan row is open after three recorded attempts
+(``doc/failures.rst``, notes 24 to 26, and ``signoff/pending``): the scan bench runs the column
+with its sequencer three times from one reset state (no step, even rows stepped, odd rows
+stepped) and compares each slot 24 frames after the step; the quiet slots' move is near the 1%
+limit, made of the previous slot's settling residual, the drawn gate-to-gate coupling and the
+servo still settling after the relock.
 
 The table below lists the rows of the specification and the own rows.
 
@@ -304,8 +307,8 @@ it. Over 50 seeds (``make trim-seeds``, commit 0dcfeda) no row code ended at 0 o
 row of five seeds at ff_hot read between 41.57 and 42.47 dB (``make gain-mismatch``, commit
 ebf8aa0). The main curves are in ``doc/plots`` (``response_tt.png``, the stop-mode response of
 row 8, and ``scan_tt.png``, OUT while scanning), drawn by ``doc/plots/make_plots.py`` from a
-sign-off run's waveforms. They were drawn from the first cut's CI run and are not redrawn yet,
-because the scan run on the extracted core did not finish.
+sign-off run's waveforms. ``response_tt.png`` was drawn from the first cut's CI run and is not
+redrawn yet; ``scan_tt.png`` shows the slot reads of the scan bench's even run at tt.
 
 7. Crossings
 ============

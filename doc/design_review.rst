@@ -235,9 +235,10 @@ section 6 of the datasheet and in the README's results table, which name their r
      - row at risk, wrong figure
      - The calibration row and its code are selected on the falling clk edge of slot 16's
        phase 3, just after row 16's read. The scan bench compares 24 frames after each step.
-     - ``tests/test_sequencer.py`` (early select and its planted bug); ``scan``, which is
-       open: compared 24 frames after each step it reads a drift of the data rows, and on the
-       extracted core it does not finish within 30 minutes
+     - ``tests/test_sequencer.py`` (early select and its planted bug); ``scan``, open after
+       three attempts: 24 frames after each step the calibration row reads under 0.1 mV of
+       the steps at tt, and the quiet data slots move by about 0.6 to 1% of a stepped row's
+       change from other causes (``doc/failures.rst``, note 26)
    * - P5
      - A sinking follower for V0 had no margin at ss_cold or at ff_hot.
      - row failing at ff_hot

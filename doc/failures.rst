@@ -254,3 +254,54 @@ electrode, does not drift, which points at the bench's 25 us calibration pass, f
 the electrode's 457 us time constant. This is one attempt. On the extracted core the run did not
 finish within 30 minutes. The row stays open.
 
+
+25. Floating gates moved by the solver
+======================================
+
+A second attempt at the scan row kept the comparison 24 frames after each step and looked at
+the gates themselves. With every gate floating on its TOhm pseudo-resistor, each converged time
+point of the transient may leave a little charge unbalanced on a gate, and that charge stays: at
+ngspice's default tolerances the gates walked by hundreds of microvolts over the run, which is the
+0.6 mV a frame of note 24. Charge and current tolerances of 1e-17 C and 1e-15 A with reltol 3e-4
+brought the quiet slots' move to 1.06 to 3.84% of a stepped row's change at tt, ss_cold and ff_hot,
+with every stepped row at 42.06 to 45.31 dB (``signoff sim`` of the scan bench with the even and
+odd phases run side by side, extracted core with its parallel fingers merged; that working tree
+was not kept in the history). The row stayed open. To fit the run in signoff's time, the bench
+became ``ibara_column/scanrun.py``: benches/scan.sp run as separate ngspice processes side by side,
+on a copy of the extracted core whose parallel fingers are merged into one device with a
+multiplier (``ibara_column/merge_parallel.py``; the same matrix at nominal, 108 instances in place
+of 742), with XSPICE's cut of the truncation tolerance to 1 undone (``set xtrtol=7``). The
+mismatch benches keep Magic's own netlist.
+
+26. Scan leakage taken apart
+============================
+
+The third attempt runs the scan deck three times from the same reset state: no step, the even
+rows stepped and the odd rows stepped, and reads each gate at its own slot's read in both compared
+frames (the second attempt's gate reads fell in different slot phases). At reltol 3e-4
+(``signoff sim`` of the scan bench at tt, ss_cold and ff_hot, rows_ok 0 at each) the quiet slots
+moved by 1.38, 1.11 and 0.78% of a stepped row's change once the run without a step is taken off,
+and by 2.1 to 3.2% in the even runs' raw comparison. The odd runs read 24 to 31% raw, because row
+16's read, 2 ns before the calibration row's early select, was blurred by the waveform file's
+10 ns grid; the file now holds the solver's own points. Further runs at tt, outside signoff with
+the same header and cells, showed what is left:
+
+* The gates' own move over the 25 frames without a step fell from 6 to 12 uV at reltol 3e-4 to
+  2.5 to 3.3 uV at 1e-4 and 1.2 to 1.8 uV at 3e-5, and the calibration gate's extra move under the
+  steps from 8 uV to 2.5 uV and 0.8 uV. The same 1 mV step read the same quiet-slot move at half
+  its size and the opposite move at the opposite sign, so at reltol 3e-4 that share was the
+  solver's, not the circuit's. The bench now runs at reltol 3e-5, 40 minutes a run.
+* At 3e-5 the quiet slots that follow a row whose OUT fell by 153 mV move by about 0.72 mV, those
+  that follow a rising row by under 0.1 mV: the settling residual of the previous slot, about 0.4%
+  of a falling step (``settle`` reads 0.83 mV of a 258 mV step at tt).
+* Each quiet gate moves by about 0.8 uV with its stepped neighbours, and row 1, which has one data
+  neighbour in the mirrored order, by 3 uV: the drawn gate-to-gate coupling, about 0.1% and 0.34%
+  of the neighbour's step.
+* Without a step, every slot, the calibration row's too, still moves by about 0.6 mV over the 25
+  frames: the servo is still settling after the release, 13 frames before the first compared
+  frame.
+
+With these, the even run at tt reads 0.997% in the raw comparison, row 1 the worst, and 0.58% with
+the run without a step taken off. Each of the three parts is a design change of its own: a faster
+falling edge at the column or a later read, a shield between the gate tracks of neighbouring rows,
+and a longer relock before ``valid``.

@@ -15,7 +15,8 @@ RELOCK_FRAMES = 8
 READ_NS = 340.0
 GAIN_DB_MIN = 40.0
 LEAK_MAX = 0.01
-FRAME_S = SLOTS * 4 / 10.24e6
+SLOT_S = 4 / 10.24e6
+FRAME_S = SLOTS * SLOT_S
 
 
 class MeasureError(RuntimeError):
@@ -36,6 +37,22 @@ def load_columns(path, count):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return time, [table[:, 2 * index + 1] for index in range(count)]
+
+
+def load_single(path, count):
+    """Columns of an ngspice wrdata file written with wr_singlescale: one time column, then the values."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read waveform file {path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != count + 1 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: expected {count + 1} finite columns, found {table.shape[1]}")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # a breakpoint can print two points at one time (to the printed digits): keep the later one
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], [table[keep, index + 1] for index in range(count)]
 
 
 # ---- slot decoding ---------------------------------------------------------------
@@ -78,29 +95,40 @@ def frames(reads, read_ns=READ_NS):
     return found
 
 
-def frame_after(whole, time):
-    """The first whole frame whose first select comes after the given time."""
-    for start, _, values in whole:
-        if start > time:
-            return values
+def _frame_after(whole, time):
+    for frame in whole:
+        if frame[0] > time:
+            return frame
     raise MeasureError(f"no whole frame starts after {time * 1e6:.2f} us")
 
 
-def frame_before(whole, time):
-    """The last whole frame whose every read comes before the given time."""
-    chosen = [values for _, last, values in whole if last < time]
+def _frame_before(whole, time):
+    chosen = [frame for frame in whole if frame[1] < time]
     if not chosen:
         raise MeasureError(f"no whole frame ends before {time * 1e6:.2f} us")
     return chosen[-1]
 
 
+def frame_after(whole, time):
+    """The first whole frame whose first select comes after the given time."""
+    return _frame_after(whole, time)[2]
+
+
+def frame_before(whole, time):
+    """The last whole frame whose every read comes before the given time."""
+    return _frame_before(whole, time)[2]
+
+
 # ---- scan verdict ------------------------------------------------------------------
 
-def step_frames(whole, step_time, after_frames):
-    """The last whole frame before a step and the first one that starts after_frames frames past it."""
+def step_frames(whole, step_time, after_frames, starts=False):
+    """The last whole frame before a step and the first one that starts after_frames frames past it.
+
+    Each is its 17 values, or with starts (first select, 17 values)."""
     if after_frames < 0:
         raise MeasureError(f"a comparison cannot come {after_frames} frames after its step")
-    return frame_before(whole, step_time), frame_after(whole, step_time + after_frames * FRAME_S)
+    frames = _frame_before(whole, step_time), _frame_after(whole, step_time + after_frames * FRAME_S)
+    return tuple((frame[0], frame[2]) if starts else frame[2] for frame in frames)
 
 
 def scan_verdict(before, after, steps_mv, gain_db_min=GAIN_DB_MIN, leak_max=LEAK_MAX):
@@ -249,13 +277,6 @@ def mode_checks(time, waves, vdd, stop_at, stop_end, stop_row=7, written_row=5):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ibara_column.measure")
     sub = parser.add_subparsers(dest="what", required=True)
-    scan = sub.add_parser("scan", help="rows_ok of the scan bench")
-    scan.add_argument("waves", help="wrdata file: v(out), slot0 to slot4, then valid")
-    scan.add_argument("--vdd", type=float, required=True)
-    scan.add_argument("--even-at", type=float, required=True, help="time of the even-row steps (s)")
-    scan.add_argument("--odd-at", type=float, required=True, help="time of the odd-row steps (s)")
-    scan.add_argument("--after-frames", type=int, required=True,
-                      help="frames between a step and the frame compared, so that the servo has acted")
     modes = sub.add_parser("modes", help="passed checks of the modes bench")
     modes.add_argument("waves", help="wrdata file: out, col, slot0 to slot4, valid, cal, win, selected")
     modes.add_argument("--vdd", type=float, required=True)
@@ -265,34 +286,9 @@ def main(argv=None):
     noise.add_argument("parts", help="ngspice 'print all' of the noise2 plot")
     noise.add_argument("--top", type=int, default=8)
     args = parser.parse_args(argv)
-    if args.what == "modes":
-        return main_modes(args)
     if args.what == "noise":
         return main_noise(args)
-
-    try:
-        time, (out, *bits, valid) = load_columns(args.waves, 7)
-        whole = frames(slot_reads(time, out, decode_slots(time, bits, args.vdd)))
-        if len(whole) < 2:
-            raise MeasureError(f"only {len(whole)} whole frames in {args.waves}")
-        if np.any(valid < args.vdd / 2):
-            raise MeasureError("valid is low during the recorded scan")
-        even = {row: (1.0 if row % 4 == 2 else -1.0) for row in range(2, SLOTS, 2)}
-        odd = {row: (1.0 if row % 4 == 1 else -1.0) for row in range(1, SLOTS, 2)}
-        # The servo integrates whatever of a step reaches its window into every slot,
-        # so each phase is compared once the servo has acted, after_frames later.
-        gains_even, leak_even, pass_even = scan_verdict(*step_frames(whole, args.even_at, args.after_frames),
-                                                        even)
-        gains_odd, leak_odd, pass_odd = scan_verdict(*step_frames(whole, args.odd_at, args.after_frames), odd)
-    except MeasureError as error:
-        print(f"scan measurement failed: {error}", file=sys.stderr)
-        return 1
-    gains = gains_even | gains_odd
-    print(f"rows_ok = {len(pass_even) + len(pass_odd)}")
-    print(f"min_gain_db = {min(gains.values()):.3f}")
-    print(f"row16_gain_db = {gains[16]:.3f}")
-    print(f"worst_leak_pct = {100 * max(leak_even, leak_odd):.4f}")
-    return 0
+    return main_modes(args)
 
 
 def main_noise(args):

@@ -73,6 +73,8 @@ def test_step_frames_wait_for_the_servo():
         measure.step_frames(whole, step, -1)
     with pytest.raises(MeasureError):
         measure.step_frames(whole, step, 40)
+    (first, _), (second, _) = measure.step_frames(whole, step, 24, starts=True)
+    assert round((second - first) / (17 * SLOT)) == 26
 
 
 # ---- scan verdict ------------------------------------------------------------------
@@ -127,12 +129,6 @@ def test_garbled_waveform_file_fails(tmp_path):
     path.write_text("0 0.9 0 1.8\n1e-9 0.9 1e-9 1.8\n")
     with pytest.raises(MeasureError):
         measure.load_columns(path, 6)
-
-
-def test_scan_command_fails_on_missing_file(tmp_path, capsys):
-    assert measure.main(["scan", str(tmp_path / "none.txt"), "--vdd", "1.8", "--even-at", "1e-6", "--after-frames", "24",
-                         "--odd-at", "2e-6"]) == 1
-    assert "rows_ok" not in capsys.readouterr().out
 
 
 # ---- mode sequence ---------------------------------------------------------------

@@ -27,15 +27,19 @@ def response():
 
 
 def scan():
-    table = np.loadtxt(RUN / "scan/tt/scan_waves.txt")
-    time, out = table[:, 0] * 1e6, table[:, 1]
+    # every slot's read 340 ns after its select, from the scan bench's run with the even rows stepped
+    table = np.loadtxt(RUN / "scan/tt/even/slot_reads.txt")
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(time, out, linewidth=0.6)
+    for slot, label in ((0, "calibration row"), (1, "row 1 (no step)"), (2, "row 2 (+1 mV)"),
+                        (16, "row 16 (-1 mV)")):
+        chosen = table[:, 1] == slot
+        axis.plot(table[chosen, 0] * 1e6, table[chosen, 2], marker=".", markersize=3, linewidth=0.6,
+                  label=label)
     axis.axvline(125, color="grey", linestyle="--", linewidth=0.8)
-    axis.axvline(298, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("time (us)")
-    axis.set_ylabel("OUT (V)")
-    axis.set_title("Scan with 1 mV steps, even rows at 125 us, odd at 298 us, tt")
+    axis.set_ylabel("OUT at the read (V)")
+    axis.set_title("Scan, even rows stepped at 125 us, tt (extracted core)")
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(HERE / "scan_tt.png")
 

@@ -75,9 +75,9 @@ for the plots).
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the column scanning at tt (`signoff sim signoff/column.toml scan --corner tt`; on the extracted core it did not finish within 30 minutes). |
+| `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the scan bench at tt (`signoff sim signoff/column.toml scan --corner tt`): three ngspice runs of `benches/scan.sp` side by side, about 40 minutes. |
 | `make bench BENCH=gain CORNER=ff_hot` | Runs one bench at one corner. |
-| `make test` | Builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. |
+| `make test` | Builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/` side by side (logs in `build/logs/`), prints the logs and `signoff/pending`. |
 | `make trim` | Runs the production trim at tt. `python -m ibara_column.trim --header H --netlist N` runs it on any header and netlist. |
 | `make crossings` | Runs each block's shortest bench at the six crossings of `crossings/crossings.toml` (outside CI). |
 | `make trim-seeds` | Runs the production trim over 50 mismatch seeds at tt and counts the row codes that end at 0 or 31 (outside CI). |
@@ -99,7 +99,7 @@ finishing. On a 2-core machine it will take far longer.
 | `spice/` | `column_analog.spice` (every analog block), `column.spice` (with the sequencer), `sequencer.spice` (d_cosim bridge) |
 | `rtl/` | `sequencer.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks of every row, block benches in `blocks/` |
-| `ibara_column/` | production trim, waveform measurements, scan waveforms, gain spread, long stop |
+| `ibara_column/` | production trim, waveform measurements, scan waveforms, gain spread, long stop, the scan bench (`scanrun.py`) and the merge of the extracted core's parallel fingers (`merge_parallel.py`) |
 | `signoff/` | `column.toml` and `column_core.toml`, their locked limits files, `pending` |
 | `tests/` | pytest, the sequencer testbench, planted faults |
 | `doc/` | datasheet, design review, design failures, `plots/` and the script that draws them |
