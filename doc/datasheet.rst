@@ -265,6 +265,12 @@ The table below lists the rows of the specification and the own rows.
      - 177.7 uW
      - 
      - 260 uW with the sequencer (not yet judged)
+   * - Scan, quiet slots' move 24 frames after +-1 mV steps
+     - with the sequencer, even or odd rows stepped; CI run of commit daf47d1
+     - 0.997% (tt, 16 rows pass)
+     - 0.997%
+     - 2.83% (ss_cold, 0 rows pass)
+     - under 1%, 16 rows (pending)
    * - Servo phase margin
      - window open
      - 65.1 deg (ss_cold)
@@ -308,7 +314,7 @@ row of five seeds at ff_hot read between 41.57 and 42.47 dB (``make gain-mismatc
 ebf8aa0). The main curves are in ``doc/plots`` (``response_tt.png``, the stop-mode response of
 row 8, and ``scan_tt.png``, OUT while scanning), drawn by ``doc/plots/make_plots.py`` from a
 sign-off run's waveforms. ``response_tt.png`` was drawn from the first cut's CI run and is not
-redrawn yet; ``scan_tt.png`` shows the slot reads of the scan bench's even run at tt.
+redrawn yet; ``scan_tt.png`` shows the slot reads of the scan bench's even run at tt (CI run of commit daf47d1).
 
 7. Crossings
 ============

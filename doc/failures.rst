@@ -270,8 +270,11 @@ was not kept in the history). The row stayed open. To fit the run in signoff's t
 became ``ibara_column/scanrun.py``: benches/scan.sp run as separate ngspice processes side by side,
 on a copy of the extracted core whose parallel fingers are merged into one device with a
 multiplier (``ibara_column/merge_parallel.py``; the same matrix at nominal, 108 instances in place
-of 742), with XSPICE's cut of the truncation tolerance to 1 undone (``set xtrtol=7``). The
-mismatch benches keep Magic's own netlist.
+of 742), with XSPICE's cut of the truncation tolerance to 1 undone (``set xtrtol=7``). Over the first
+124 us of the scan deck at tt and reltol 3e-5 (reset, pass, release, relock and the first scan
+frames; ngspice outside signoff with signoff's header), the merged and Magic's own netlists read
+every slot within 0.032 mV and the gates within 0.5 uV, in 711 s against 2032 s. The mismatch
+benches keep Magic's own netlist.
 
 26. Scan leakage taken apart
 ============================
@@ -301,7 +304,9 @@ the same header and cells, showed what is left:
   frames: the servo is still settling after the release, 13 frames before the first compared
   frame.
 
-With these, the even run at tt reads 0.997% in the raw comparison, row 1 the worst, and 0.58% with
-the run without a step taken off. Each of the three parts is a design change of its own: a faster
+With these, the clean-clone CI run of commit daf47d1 read rows_ok 16 at tt (worst 0.997%, row 1
+of the even run), and 0 at ss_cold and ff_hot (2.83% and 2.81%), where the run without a step
+moved by 3.5 and 3.2 mV over the 25 frames; less that run the worst moves were 0.98, 1.02 and
+0.97%, and the stepped rows' lowest gains 43.66, 44.76 and 42.04 dB. Each of the three parts is a design change of its own: a faster
 falling edge at the column or a later read, a shield between the gate tracks of neighbouring rows,
 and a longer relock before ``valid``.

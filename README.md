@@ -43,7 +43,7 @@ signoff's fixed seeds.
 | column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 31.0 worst | | | met |
 | row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.219 worst | | | met |
 | power while scanning (uW) | <= 260 | 177.7 analog only | | | pending, the sequencer's share comes with the flow |
-| scan: rows passing, compared 24 frames after each step | 16 | timed out | timed out | timed out | pending (see `signoff/pending`) |
+| scan: rows passing, compared 24 frames after each step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.997) | 0 (2.83) | 0 (2.81) | pending, three attempts; CI run of commit daf47d1, extracted core with its fingers merged |
 | modes: checks passed | 6 | 6 | | | met |
 | servo phase margin (deg) | >= 60 | 68.5 | 65.1 | 71.6 | met |
 | start-up lock (us) | <= 100 | 34.1 | 43.2 | 35.4 | met |
@@ -84,10 +84,14 @@ for the plots).
 | `make gain-mismatch` | Runs every row's gain under mismatch at ff_hot, five seeds (outside CI). |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
-`.ci/run` installs what the tests use and calls `make test`. The last whole run on a clean clone
-(commit ebf8aa0) took 49 min 14 s on this 8-core machine, 274 CPU-minutes, over the 30 minutes
-aimed at: the three scan runs on the extracted core each used signoff's full 30 minutes without
-finishing. On a 2-core machine it will take far longer.
+`.ci/run` installs what the tests use and calls `make test`. The clean-clone run of commit
+daf47d1 (empty HOME, `CI=true bash .ci/run`, 2026-12-23) took 94 min 45 s on this 8-core
+machine, three times the 30 minutes aimed at, and ended SIGNOFF FAIL: column_core passed, and in
+column the modes bench did not finish within 30 minutes beside the nine scan runs (each 64 to 71
+minutes at reltol 3e-5), while every other row read as before. The modes bench now has 60
+minutes and the scan runs start at a lower priority; the whole run was not repeated on the
+commits after daf47d1. The last clean-clone run that ended with exit 0 was that of commit
+f07c9fa (47 min 7 s). On a 2-core machine it will take far longer.
 
 ## Files
 
