@@ -25,14 +25,20 @@ class MeasureError(RuntimeError):
 
 # ---- waveform files ------------------------------------------------------------
 
-def load_columns(path, count):
-    """Columns of an ngspice wrdata file (time then values, each vector with its own time column)."""
+def _table(path, columns):
+    """A waveform file's finite table of the given width, or MeasureError."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read waveform file {path}: {error}") from error
-    if table.shape[0] < 2 or table.shape[1] != 2 * count or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: expected {2 * count} finite columns, found {table.shape[1]}")
+    if table.shape[0] < 2 or table.shape[1] != columns or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: expected {columns} finite columns, found {table.shape[1]}")
+    return table
+
+
+def load_columns(path, count):
+    """Columns of an ngspice wrdata file (time then values, each vector with its own time column)."""
+    table = _table(path, 2 * count)
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
@@ -41,12 +47,7 @@ def load_columns(path, count):
 
 def load_single(path, count):
     """Columns of an ngspice wrdata file written with wr_singlescale: one time column, then the values."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read waveform file {path}: {error}") from error
-    if table.shape[0] < 2 or table.shape[1] != count + 1 or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: expected {count + 1} finite columns, found {table.shape[1]}")
+    table = _table(path, count + 1)
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")

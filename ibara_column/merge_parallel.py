@@ -43,7 +43,7 @@ def _instance(line):
         key, _, value = token.partition("=")
         params[key.lower()] = value
     for key in MULTIPLIERS:
-        if key in params and float(params[key]) != 1:
+        if key in params and _number(params[key]) != 1:
             raise MergeError(f"instance already multiplied: {line}")
         params.pop(key, None)
     return tokens[0], tokens[1:split - 1], tokens[split - 1], params

@@ -14,7 +14,6 @@
 # pass); its figures are printed beside rows_ok, and step_rows_ok reads the
 # stepped runs less that run, which is the steps' own share.
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -129,10 +128,9 @@ def load(path, vdd):
     return time, out, measure.decode_slots(time, bits, vdd), valid, gates
 
 
-def compared(time, out, slots, step_s, after_frames):
-    """(before, after) frames of OUT around a step, each as (first select, [17 values])."""
-    whole = measure.frames(measure.slot_reads(time, out, slots))
-    return measure.step_frames(whole, step_s, after_frames, starts=True)
+def compared(reads, step_s, after_frames):
+    """(before, after) frames of OUT around a step, from a run's slot reads, each as (first select, [17 values])."""
+    return measure.step_frames(measure.frames(reads), step_s, after_frames, starts=True)
 
 
 def gate_levels(time, gates, frame_start):
@@ -141,13 +139,7 @@ def gate_levels(time, gates, frame_start):
             for row, gate in enumerate(gates)]
 
 
-def gate_drift_uv(time, gates, before_start, after_start):
-    """Each gate's move between its own slot's read in two frames, in uV: the same slot phase both times."""
-    return [(second - first) * 1e6 for first, second in
-            zip(gate_levels(time, gates, before_start), gate_levels(time, gates, after_start))]
-
-
-def verdicts(changes, step_s=STEP_S):
+def verdicts(changes):
     """Figures of the three runs from each run's slot changes {run: [17 changes in V]}.
 
     Returns {name: value}: the raw verdict of each stepped run, the same less the run without a step, and
@@ -188,8 +180,9 @@ def write_reads(path, first, before, second, after, gates_before, gates_after):
 
 
 def read_runs(places, vdd, step_s=STEP_S, after_frames=AFTER_FRAMES, keep_waves=True):
-    """Figures and a per-slot table from the runs' waveform files."""
-    changes, starts, table = {}, {}, {}
+    """Figures, each run's slot changes and the gates' moves in the run without a step (uV), from the
+    runs' waveform files."""
+    changes, starts = {}, {}
     for run in RUNS:
         waves = places[run] / "scan_waves.txt"
         time, out, slots, valid, gates = load(waves, vdd)
@@ -197,26 +190,26 @@ def read_runs(places, vdd, step_s=STEP_S, after_frames=AFTER_FRAMES, keep_waves=
         Path(places[run] / "slot_reads.txt").write_text(
             "# select time (s), slot, OUT 340 ns after the select (V)\n"
             + "".join(f"{start:.9e} {slot} {value:.9e}\n" for start, slot, value in reads))
-        (first, before), (second, after) = compared(time, out, slots, step_s, after_frames)
-        write_reads(places[run] / "scan_reads.txt", first, before, second, after,
-                    gate_levels(time, gates, first), gate_levels(time, gates, second))
-        if not keep_waves:
-            waves.unlink()
+        (first, before), (second, after) = compared(reads, step_s, after_frames)
+        gates_before, gates_after = gate_levels(time, gates, first), gate_levels(time, gates, second)
+        write_reads(places[run] / "scan_reads.txt", first, before, second, after, gates_before, gates_after)
         window = (time >= first) & (time <= second + measure.FRAME_S)
         if np.any(valid[window] < vdd / 2):
             raise measure.MeasureError(f"valid is low during the compared frames of run {run}")
+        if not keep_waves:
+            waves.unlink()
         changes[run] = [b - a for a, b in zip(before, after)]
         starts[run] = (first, second)
         if run == "none":
-            table["gate_uv"] = gate_drift_uv(time, gates, first, second)
+            gate_uv = [(b - a) * 1e6 for a, b in zip(gates_before, gates_after)]
     reference = starts["none"]
     for run, (first, second) in starts.items():
         if abs(first - reference[0]) > 5e-9 or abs(second - reference[1]) > 5e-9:
             raise measure.MeasureError(f"run {run} compares other frames than the run without a step")
-    figures = verdicts(changes, step_s)
-    figures["none_gate_drift_uv"] = max(abs(value) for value in table["gate_uv"])
+    figures = verdicts(changes)
+    figures["none_gate_drift_uv"] = max(abs(value) for value in gate_uv)
     figures["frames_apart"] = round((reference[1] - reference[0]) / measure.FRAME_S)
-    return figures, changes, table["gate_uv"]
+    return figures, changes, gate_uv
 
 
 def main(argv=None):
