@@ -74,8 +74,9 @@ gain-mismatch: all
 	signoff sim signoff/column.toml gainspread --corner ff_hot --samples 5 -j 4 --out $(BUILD)/gain_mismatch
 
 # The datasheet's PNG plots, from the waveforms of the last signoff run.
+SPEC        ?= $(BUILD)/signoff/column/spec
 plots:
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py --spec $(SPEC)
 
 # ---- tests and sign-off ---------------------------------------------------------
 test: all pytest signoff

@@ -109,5 +109,9 @@ let vn_uvrms = inoise_total * 1e6
 let out_uvrms = onoise_total * 1e6
 print vn_uvrms out_uvrms
 print all > noise_parts.txt
+* the input-referred spectral density for the datasheet's plot, from the spectrum plot made
+* just before the integrated one
+setplot previous
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

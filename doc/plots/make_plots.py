@@ -1,7 +1,11 @@
 # ----------------------------------------------------------------------------
 # make_plots.py: datasheet plots from a signoff run's waveforms
 # ----------------------------------------------------------------------------
-import sys
+# python3 doc/plots/make_plots.py [--spec DIR] [PLOT ...]
+# DIR is a sign-off run's spec folder (build/signoff/column/spec by default, or the
+# spec folder of a "signoff sim --out" run); PLOT is response, noise or scan (all by default).
+# A missing waveform file stops the script with an error.
+import argparse
 from pathlib import Path
 
 import matplotlib
@@ -11,11 +15,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE.parent.parent / "build/signoff/column/spec"
+SPEC = HERE.parent.parent / "build/signoff/column/spec"
 
 
-def response():
-    table = np.loadtxt(RUN / "lowcorner/tt/lowcorner_ac.txt")
+def response(run):
+    table = np.loadtxt(run / "lowcorner/tt/lowcorner_ac.txt")
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.semilogx(table[:, 0], table[:, 1])
     axis.set_xlabel("frequency (Hz)")
@@ -26,9 +30,22 @@ def response():
     figure.savefig(HERE / "response_tt.png")
 
 
-def scan():
+def noise(run):
+    # input-referred spectral density of the noise bench, electrode source included
+    table = np.loadtxt(run / "noise/tt/noise_spectrum.txt")
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.loglog(table[:, 0], table[:, 1] * 1e9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/sqrt(Hz))")
+    axis.set_title("Input noise, row 8, stop mode, tt (extracted core)")
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "noise_tt.png")
+
+
+def scan(run):
     # every slot's read 340 ns after its select, from the scan bench's run with the even rows stepped
-    table = np.loadtxt(RUN / "scan/tt/even/slot_reads.txt")
+    table = np.loadtxt(run / "scan/tt/even/slot_reads.txt")
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for slot, label in ((0, "calibration row"), (1, "row 1 (no step)"), (2, "row 2 (+1 mV)"),
                         (16, "row 16 (-1 mV)")):
@@ -44,6 +61,12 @@ def scan():
     figure.savefig(HERE / "scan_tt.png")
 
 
+PLOTS = {"response": response, "noise": noise, "scan": scan}
+
 if __name__ == "__main__":
-    response()
-    scan()
+    parser = argparse.ArgumentParser(prog="make_plots.py")
+    parser.add_argument("--spec", type=Path, default=SPEC, help="a sign-off run's spec folder")
+    parser.add_argument("plots", nargs="*", choices=sorted(PLOTS), help="plots to draw (all by default)")
+    args = parser.parse_args()
+    for name in args.plots or PLOTS:
+        PLOTS[name](args.spec)
