@@ -73,7 +73,7 @@ trim-seeds: all
 gain-mismatch: all
 	signoff sim signoff/column.toml gainspread --corner ff_hot --samples 5 -j 4 --out $(BUILD)/gain_mismatch
 
-# The datasheet's PNG plots, from the waveforms of the last signoff run.
+# The datasheet's PNG plots, from the waveforms of the last signoff run (or SPEC=folder).
 SPEC        ?= $(BUILD)/signoff/column/spec
 plots:
 	$(PYTHON) doc/plots/make_plots.py --spec $(SPEC)
