@@ -12,13 +12,16 @@ module sequencer (
     input  logic        cfg_we,
     input  logic [4:0]  cfg_addr,
     input  logic [7:0]  cfg_data,
+    input  logic        lim_hi,
+    input  logic        lim_lo,
     output logic [16:0] sel_n,
     output logic [4:0]  code,
     output logic        win,
     output logic        pr_cal,
     output logic [4:0]  slot,
     output logic        sample,
-    output logic        valid
+    output logic        valid,
+    output logic        alarm
 );
 
     localparam logic [4:0] LAST_SLOT    = 5'd16;
@@ -27,6 +30,9 @@ module sequencer (
     localparam logic [4:0] CODE_RESET   = 5'd16;
     localparam logic [7:0] LENGTH_RESET = 8'd120;
     localparam logic [4:0] ADDR_LENGTH  = 5'd17;
+    localparam logic [1:0] LAST_TRIP    = 2'd3;     // four windows at a limit
+    localparam logic [4:0] LOCK_WINDOWS = 5'd16;    // windows clear of both limits
+    localparam logic [1:0] RETRIES      = 2'd3;
 
     typedef enum logic [2:0] {
         CALIBRATE,
@@ -88,6 +94,7 @@ module sequencer (
     logic [15:0] pass_count, pass_next;
     logic        slot_end, frame_end, pass_end;
     logic [4:0]  hold_slot;
+    logic        auto_request;
 
     assign slot_end  = phase == 2'd3;
     assign frame_end = slot_end && slot_count == LAST_SLOT;
@@ -159,6 +166,13 @@ module sequencer (
             default: mode_next = CALIBRATE;
         endcase
 
+        if (auto_request) begin
+            mode_next  = CALIBRATE;
+            phase_next = 2'd0;
+            slot_next  = 5'd0;
+            pass_next  = 16'd0;
+        end
+
         if (cal_request) begin
             mode_next  = CALIBRATE;
             phase_next = 2'd0;
@@ -180,6 +194,74 @@ module sequencer (
             slot_count <= slot_next;
             frame      <= frame_next;
             pass_count <= pass_next;
+        end
+    end
+
+    // ---- limit detector and automatic calibration pass -----------------------
+    // The detector's comparators are strobed by the falling clk edge that
+    // closes the window in slot 0 and hold their decision until the next one.
+    // They are read on the rising edge that ends slot 1's phase 0, 146 ns after
+    // the strobe, which leaves the latches time to resolve a HOLD that sits on
+    // a threshold, and judged on the edge after it (end of phase 1), where a
+    // trip starts the pass as a cal request would. Only windows of continuous
+    // scan count (valid is high there); any other mode clears both runs.
+    // A pass has relocked once sixteen counted windows in a row are clear of
+    // both limits. After three automatic passes with no relock between them
+    // the next trip raises alarm instead of a fourth pass, and scanning goes
+    // on until reset or cal.
+    logic       armed;
+    logic       strobe;
+    logic       judged;
+    logic       judge;
+    logic       limit_seen;
+    logic       trip;
+    logic       relocked;
+    logic [1:0] limit_run;
+    logic [4:0] clear_run;
+    logic [1:0] auto_passes;
+
+    assign armed        = mode == CONTINUOUS;
+    assign strobe       = armed && slot_count == 5'd1 && phase == 2'd0;
+    assign judge        = armed && judged;
+    assign trip         = judge && limit_seen && limit_run == LAST_TRIP;
+    assign relocked     = judge && !limit_seen && clear_run == LOCK_WINDOWS - 5'd1;
+    assign auto_request = trip && !alarm && auto_passes != RETRIES;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            judged      <= 1'b0;
+            limit_seen  <= 1'b0;
+            limit_run   <= 2'd0;
+            clear_run   <= 5'd0;
+            auto_passes <= 2'd0;
+            alarm       <= 1'b0;
+        end else begin
+            judged <= strobe;
+            if (strobe)
+                limit_seen <= lim_hi | lim_lo;
+
+            if (!armed) begin
+                limit_run <= 2'd0;
+                clear_run <= 5'd0;
+            end else if (judge && limit_seen) begin
+                limit_run <= limit_run + 2'd1;
+                clear_run <= 5'd0;
+            end else if (judge) begin
+                limit_run <= 2'd0;
+                if (clear_run != LOCK_WINDOWS)
+                    clear_run <= clear_run + 5'd1;
+            end
+
+            if (cal_request) begin
+                auto_passes <= 2'd0;
+                alarm       <= 1'b0;
+            end else if (auto_request) begin
+                auto_passes <= auto_passes + 2'd1;
+            end else if (trip) begin
+                alarm       <= 1'b1;
+            end else if (relocked) begin
+                auto_passes <= 2'd0;
+            end
         end
     end
 

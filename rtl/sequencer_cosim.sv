@@ -30,13 +30,17 @@ module sequencer_cosim (
         .cfg_we   (d_in[13]),
         .cfg_addr (d_in[12:8]),
         .cfg_data (d_in[7:0]),
+        // the limit detector cell is not in the analog netlist yet
+        .lim_hi   (1'b0),
+        .lim_lo   (1'b0),
         .sel_n    (sel_n),
         .code     (code),
         .win      (win),
         .pr_cal   (pr_cal),
         .slot     (slot),
         .sample   (sample),
-        .valid    (valid)
+        .valid    (valid),
+        .alarm    ()
     );
 
     assign d_out = {sel_n, code, win, pr_cal, slot, sample, valid} ^ RESET_LEVELS;

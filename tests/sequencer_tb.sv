@@ -20,6 +20,8 @@ module sequencer_tb;
     logic        cfg_we   = 1'b0;
     logic [4:0]  cfg_addr = 5'd0;
     logic [7:0]  cfg_data = 8'd0;
+    logic        lim_hi   = 1'b0;
+    logic        lim_lo   = 1'b0;
     logic [16:0] sel_n;
     logic [4:0]  code;
     logic        win;
@@ -27,8 +29,10 @@ module sequencer_tb;
     logic [4:0]  slot;
     logic        sample;
     logic        valid;
+    logic        alarm;
 
     logic [4:0]  expected_code [0:16];
+    bit          expected_alarm = 1'b0;
     int          checks        = 0;
     int          mismatches    = 0;
     bit          watch_unknown = 1'b0;
@@ -55,15 +59,15 @@ module sequencer_tb;
     always @(code)        code_change = $realtime;
 
     // ---- unknown outputs ---------------------------------------------------
-    always @(sel_n, code, win, pr_cal, slot, sample, valid)
+    always @(sel_n, code, win, pr_cal, slot, sample, valid, alarm)
         if (watch_unknown)
-            check(!$isunknown({sel_n, code, win, pr_cal, slot, sample, valid}),
+            check(!$isunknown({sel_n, code, win, pr_cal, slot, sample, valid, alarm}),
                   "unknown output after a change");
 
     always @(clk)
         if (watch_unknown) begin
             #1;
-            check(!$isunknown({sel_n, code, win, pr_cal, slot, sample, valid}),
+            check(!$isunknown({sel_n, code, win, pr_cal, slot, sample, valid, alarm}),
                   "unknown output at a clk edge");
         end
 
@@ -72,8 +76,8 @@ module sequencer_tb;
         checks++;
         if (!ok) begin
             mismatches++;
-            $display("MISMATCH at %0.3f ns: %s (slot %0d sel_n %05h code %0d win %b pr_cal %b sample %b valid %b)",
-                     $realtime, what, slot, sel_n, code, win, pr_cal, sample, valid);
+            $display("MISMATCH at %0.3f ns: %s (slot %0d sel_n %05h code %0d win %b pr_cal %b sample %b valid %b alarm %b)",
+                     $realtime, what, slot, sel_n, code, win, pr_cal, sample, valid, alarm);
         end
     endtask
 
@@ -112,13 +116,15 @@ module sequencer_tb;
         check(win && pr_cal, {where, ": window open and pseudo-resistors low"});
         check(slot == 5'd0, {where, ": slot 0"});
         check(!valid, {where, ": valid low"});
+        check(alarm == expected_alarm, {where, ": alarm"});
     endtask
 
     task automatic assert_reset();
         @(negedge clk);
         #10 rst_n = 1'b0;
         #1;
-        watch_unknown = 1'b1;
+        watch_unknown  = 1'b1;
+        expected_alarm = 1'b0;
         for (int row = 0; row < SLOTS; row++)
             expected_code[row] = 5'd16;
         check_calibration_state("reset asserted");
@@ -174,6 +180,7 @@ module sequencer_tb;
                 check(sample == (phase == 3), $sformatf("slot %0d phase %0d: sample", row, phase));
                 check(!pr_cal, "scanning: pseudo-resistors high");
                 check(valid == expect_valid, $sformatf("slot %0d phase %0d: valid", row, phase));
+                check(alarm == expected_alarm, $sformatf("slot %0d phase %0d: alarm", row, phase));
                 check(win == (row == 0 && (phase == 3 || !expect_valid)),
                       $sformatf("slot %0d phase %0d: window", row, phase));
                 if (phase == 0 && row == 0 && after_scan)
@@ -226,6 +233,25 @@ module sequencer_tb;
             check(sample == (edge_count % 4 == 3), "stop: sample in phase 3");
         end
         check(window_opens == opens, "stop: window never opens");
+    endtask
+
+    // The detector reads the limits at the end of slot 1's phase 0 of every
+    // scanned frame and trips one clk later, in the frame whose window is the
+    // fourth at a limit. frames: whole frames scanned before that one.
+    task automatic expect_trip(input int frames, input bit starts_pass);
+        for (int frame = 0; frame < frames; frame++)
+            check_frame(1'b1);
+        wait_slot_start(1);
+        edges(1);
+        check(valid && slot == 5'd1 && sel_n == selected(1), "trip: slot 1 scanned up to the trip");
+        edges(1);
+        if (starts_pass) begin
+            check_calibration_state("automatic pass");
+        end else begin
+            expected_alarm = 1'b1;
+            check(valid && alarm && slot == 5'd1 && sel_n == selected(1),
+                  "third failed pass: alarm raised, scanning on");
+        end
     endtask
 
     // ---- sequence ----------------------------------------------------------
@@ -310,6 +336,35 @@ module sequencer_tb;
         stop = 1'b0;
         edges(3);
         check_calibration_state("stop exit after reset");
+        expect_pass(SHORT_PASS, 0);
+        expect_relock_and_scan();
+
+        // automatic passes with HOLD held at a limit, then alarm
+        lim_hi = 1'b1;
+        expect_trip(3, 1'b1);
+        for (int retry = 0; retry < 3; retry++) begin
+            expect_pass(SHORT_PASS, 0);
+            expect_relock_and_scan();
+            expect_trip(2, retry < 2);
+        end
+        wait_slot_start(16);
+        edges(3);
+        check_frame(1'b1);
+        check_frame(1'b1);
+
+        // cal clears alarm
+        lim_hi = 1'b0;
+        wait_slot_start(4);
+        #10 cal = 1'b1;
+        edges(2);
+        check(alarm, "alarm held until the cal request is synchronised");
+        expected_alarm = 1'b0;
+        edges(1);
+        check_calibration_state("cal after alarm");
+        @(negedge clk);
+        cal = 1'b0;
+        expect_pass(SHORT_PASS, 2);
+        expect_relock_and_scan();
 
         $display("sequencer_tb: %0d checks, %0d mismatches", checks, mismatches);
         $finish;

@@ -48,6 +48,18 @@ PLANTED = {
         "assign cal_request  = cal_sync[1];",
         "assign cal_request  = cal_sync[0];",
     ),
+    "trip_after_three_windows": (
+        "LAST_TRIP    = 2'd3",
+        "LAST_TRIP    = 2'd2",
+    ),
+    "alarm_after_two_passes": (
+        "RETRIES      = 2'd3",
+        "RETRIES      = 2'd2",
+    ),
+    "alarm_kept_through_cal": (
+        "                auto_passes <= 2'd0;\n                alarm       <= 1'b0;",
+        "                auto_passes <= 2'd0;",
+    ),
 }
 
 
