@@ -166,14 +166,8 @@ module sequencer (
             default: mode_next = CALIBRATE;
         endcase
 
-        if (auto_request) begin
-            mode_next  = CALIBRATE;
-            phase_next = 2'd0;
-            slot_next  = 5'd0;
-            pass_next  = 16'd0;
-        end
-
-        if (cal_request) begin
+        // a trip of the limit detector starts a pass as a cal request does
+        if (cal_request || auto_request) begin
             mode_next  = CALIBRATE;
             phase_next = 2'd0;
             slot_next  = 5'd0;

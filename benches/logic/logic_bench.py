@@ -192,6 +192,15 @@ class Harness:
     async def frames(self, count):
         await self.cycles_of(count * 17 * 4)
 
+    async def stop_on(self, row, frames, resumed_frames):
+        self.inputs.stop_row = row
+        self.inputs.stop = 1
+        await self.until_mode(STOP)
+        await self.frames(frames)
+        self.inputs.stop = 0
+        await self.until_mode(CONTINUOUS)
+        await self.frames(resumed_frames)
+
 
 # ---- reset test -------------------------------------------------------------------
 @cocotb.test()
@@ -277,14 +286,8 @@ async def scenario(harness):
 
     # stops on several rows, one row out of range, one request during a relock
     for row in (9, 0, 16, 25):
-        harness.inputs.stop_row = row
         await harness.cycles_of(rng.randrange(1, 68))
-        harness.inputs.stop = 1
-        await harness.until_mode(STOP)
-        await harness.frames(2)
-        harness.inputs.stop = 0
-        await harness.until_mode(CONTINUOUS)
-        await harness.frames(1)
+        await harness.stop_on(row, 2, 1)
     harness.inputs.stop_row = 4
     harness.inputs.cal = 1
     await harness.cycles_of(3)
@@ -364,13 +367,7 @@ async def scenario(harness):
                    "alarm with the scan going on")
 
     # alarm through a stop and its pass, then cleared by cal
-    harness.inputs.stop_row = 3
-    harness.inputs.stop = 1
-    await harness.until_mode(STOP)
-    await harness.frames(1)
-    harness.inputs.stop = 0
-    await harness.until_mode(CONTINUOUS)
-    await harness.frames(8)
+    await harness.stop_on(3, 1, 8)
     harness.expect(read(dut.alarm) == 1, "alarm cleared by a stop")
     column.fault = 0.0
     harness.inputs.cal = 1
