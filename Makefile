@@ -8,9 +8,9 @@ CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buf
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_OPTS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl layout sim bench crossings trim trim-seeds gain-mismatch plots test pytest signoff clean
+.PHONY: all netlists rtl layout flow sim bench crossings trim trim-seeds gain-mismatch plots test pytest signoff clean
 
-all: netlists rtl layout
+all: netlists rtl layout flow
 
 # ---- leaf cells -------------------------------------------------------------
 netlists: $(NETLISTS)
@@ -29,6 +29,14 @@ rtl: $(BUILD)/rtl/sequencer.vvp
 $(BUILD)/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s sequencer_cosim -o $@ $^
+
+# ---- sequencer's stock OpenROAD flow ------------------------------------------
+FLOW_RESULTS:= $(BUILD)/flow/results/sky130hd/sequencer/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/flow.py
+	$(PYTHON) flow/flow.py build
 
 # ---- drawn core -------------------------------------------------------------
 MAGIC_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -310,3 +310,25 @@ moved by 3.5 and 3.2 mV over the 25 frames; less that run the worst moves were 0
 0.97%, and the stepped rows' lowest gains 43.66, 44.76 and 42.04 dB. Each of the three parts is a design change of its own: a faster
 falling edge at the column or a later read, a shield between the gate tracks of neighbouring rows,
 and a longer relock before ``valid``.
+
+27. Sequencer power over its share
+==================================
+
+The first routed sequencer drew 149.0 uW at tt while scanning (``python3 -m
+ibara_column.seqpower``: ``report_power`` of the routed netlist with the scan activity of
+``flow/scan_activity_tb.sv``), against a share of 40 uW. Two parts made it up. Every one of the
+159 registers is clocked at 10.24 MHz, and each costs about 0.42 uW in its own clock pin whether
+its data moves or not (67.2 uW in all). The stock clock tree of seventeen clkbuf_16 took 72.5 uW
+more. The tree is now built from clkbuf_4 (``CTS_BUF_LIST`` in ``flow/config.mk``), which takes
+46.7 uW with the clock-pin slew near 140 ps at tt, and the sequencer draws 123.2 uW. clkbuf_2
+saved 3.7 uW more at a 240 ps slew and was not kept.
+
+The rest needs clock gating in ``rtl/sequencer.sv``. The per-instance report of the same run
+puts 45.1 uW in the 109 registers that hold still while scanning: the seventeen codes (85
+registers, 35.2 uW), the pass length (8, 3.3 uW) and the pass counter (16, 6.6 uW, held at 0
+outside a calibration pass). Behind three gates (sky130_fd_sc_hd__dlclkp_1, through ORFS's
+``OPENROAD_CLKGATE``) enabled by a write to their address or by the pass, they would save those
+45.1 uW and, with the tree scaled to the 53 sinks left, about 31 uW of its 46.7 uW, which gives
+about 49 uW with the gates' own 1.5 uW. Loading the selects, the code and the slot counter (27
+registers, 11.8 uW) only at slot edges, one clock in four, would save about 9 uW more and bring
+the sequencer near 40 uW. These are estimates from one report, not runs.

@@ -2,11 +2,13 @@
 # scanwave.py: control waveforms of the column and runs built on them
 # ----------------------------------------------------------------------------
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, seqpower
 from .ngspice import ROOT, SimulationError
+from .sta import ReportError
 
 CLOCK_NS = 1e3 / 10.24
 SLOT_NS = 4 * CLOCK_NS
@@ -148,9 +150,21 @@ def main(argv=None):
     except SimulationError as error:
         print(f"power run failed: {error}", file=sys.stderr)
         return 1
-
-    # the sequencer's share comes from its synthesised netlist, which this run does not have
     print(f"analog_uw = {power:.2f}")
+
+    # the sequencer's Liberty view is at tt, 1.8 V and 25 C only
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    if (process, vdd, temp) != ("tt", 1.8, 25):
+        print(f"sequencer power: no Liberty view at {process}, {vdd} V, {temp} C, so p_uw is not computed",
+              file=sys.stderr)
+        return 1
+    try:
+        rows, tied = seqpower.scan_power(Path(args.folder) / "sequencer")
+    except ReportError as error:
+        print(f"sequencer power: {error}", file=sys.stderr)
+        return 1
+    seqpower.print_power(rows, tied)
+    print(f"p_uw = {power + rows['Total'][3] * 1e6:.2f}")
     return 0
 
 
