@@ -1,12 +1,7 @@
 # ----------------------------------------------------------------------------
 # timing.tcl: one corner's timing of the routed sequencer
 # ----------------------------------------------------------------------------
-read_liberty $::env(FLOW_LIBERTY)
-read_verilog $::env(FLOW_NETLIST)
-link_design sequencer
-read_sdc $::env(FLOW_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(FLOW_SPEF)
+source [file join [file dirname [info script]] load.tcl]
 
 puts "check_setup begin"
 check_setup -verbose
