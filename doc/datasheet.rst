@@ -264,7 +264,13 @@ The table below lists the rows of the specification and the own rows.
      - 
      - 177.7 uW
      - 
-     - 260 uW with the sequencer (not yet judged)
+     - 185 uW share
+   * - Power while scanning, with the sequencer
+     - tt; ``signoff sim`` of the power bench on commit 2739f94, sequencer from its routed netlist
+     - 
+     - 300.9 uW
+     - 
+     - at most 260 uW (missed, pending)
    * - Scan, quiet slots' move 24 frames after +-1 mV steps
      - with the sequencer, even or odd rows stepped; CI run of commit daf47d1
      - 0.997% (tt, 16 rows pass)
@@ -507,3 +513,91 @@ two rows' gate stubs and is caught by LVS.
 
    Figure 1. The drawn column core (drawn by ``doc/plots/draw_core.py``).
 
+
+9. Sequencer implementation
+===========================
+
+The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd
+(``make flow``, which runs ``flow/flow.py build`` with ``flow/config.mk`` and
+``flow/constraint.sdc``). The flow repairs setup and hold at the slow corner (the kit's
+ss_100C_1v60 view) and the fast corner (ff_n40C_1v95), which lie just outside the macro's 1.7 to
+1.9 V and 0 to 60 C, with a hold margin of 0.1 ns. Its clock tree is built from clkbuf_4.
+
+The port budgets are those of a hard macro on the chip's own clk, as listed below. Every delay
+counts from the clk edge at the macro's pin, and the clock carries 0.2 ns of setup and 0.05 ns of
+hold uncertainty and a 5% derate, early and late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Budget
+     - Driver or load
+   * - Inputs but clk (rst_n, cal, stop, stop_row, cfg_we, cfg_addr, cfg_data)
+     - valid 0 to 29.3 ns (30% of the period) after the rising edge
+     - sky130_fd_sc_hd__buf_2
+   * - slot, sample, valid
+     - captured 29.3 ns before the next rising edge
+     - 20 fF
+   * - sel_n, code, win, pr_cal (to the row drivers, the DAC and the servo switch)
+     - settled within 5 ns of the edge that launches them, rising or falling
+     - 50 fF
+
+``flow/flow.py check``, the ``flow`` bench, reads the router's violation count (checked against
+its report) and runs its own antenna check, then times the final netlist in one OpenSTA run at
+each corner, with that corner's Liberty alone and parasitics extracted from the routed database
+with the kit's max (slow) or min (fast) RC rules. Any missing report, unparsed line or
+unconstrained path fails the bench. The figures below are from ``signoff sim signoff/column.toml
+flow --corner tt`` on commit 2739f94.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Limit
+   * - Worst setup slack (the code outputs' 5 ns window at slow)
+     - 0.696 ns
+     - 3.426 ns
+     - at least 0
+   * - Worst hold slack (removal of the synchronised reset at fast)
+     - 0.279 ns
+     - 0.093 ns
+     - at least 0
+   * - Routing and antenna violations
+     - 0
+     -
+     - 0
+
+The block is 154.7 um square (23,937 um2) with 1,402 cells, taps included, of which 159 are
+registers, 17 clock buffers and 129 buffers from timing repair. The flow took 231 s on two
+threads of this 8-core machine beside other runs, 145 s of it in detailed routing. The kit's
+KLayout deck (the flow's ``make drc``) found nothing in the GDS of an earlier build that differed
+only in its clock tree. It is not run in ``make flow``.
+
+The sequencer's power while scanning comes from ``report_power`` on the routed netlist at tt
+with parasitics from the kit's nominal RC rules and the activity of ``flow/scan_activity_tb.sv``.
+That testbench runs the routed netlist on the kit's cell models in Icarus (unit delays), writes
+the seventeen codes and a one-unit pass length through the register port, requests a pass, and
+dumps eight frames of continuous scan after the relock. It checks every slot's code on the way.
+Inputs that it does not know are held low. The table below gives the breakdown
+(``python3 -m ibara_column.seqpower``, commit 2739f94).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Power at tt
+   * - Registers (159, each clocked every cycle)
+     - 67.2 uW
+   * - Clock tree (17 clkbuf_4 and its wires)
+     - 46.7 uW
+   * - Combinational logic
+     - 9.2 uW
+   * - Total (leakage 4.6 nW)
+     - 123.2 uW
+
+This is three times the sequencer's 40 uW share. The codes, the pass length and the pass counter
+(109 registers, 45.1 uW) hold still while scanning, and gating their clock is estimated to bring
+the sequencer near 49 uW (``doc/failures.rst``, note 27).

@@ -100,8 +100,9 @@ missing, and the same item stands in ``signoff/pending``.
      - The power bench sees only transistors, and the sequencer adds about 45 uW.
      - minor
      - The sequencer's share is to come from its synthesised netlist.
-     - Not yet: the ``power`` bench prints ``analog_uw`` only, and the power row is
-       pending.
+     - The ``power`` bench adds ``report_power`` of the routed sequencer on its own scan
+       activity. It reads 123.2 uW, not 45 uW, so the power row is pending
+       (``doc/failures.rst``, note 27).
    * - R12
      - A mode run from a supply ramp through a 2.5 ms pass breaks the CI time.
      - risks CI time

@@ -42,7 +42,7 @@ signoff's fixed seeds.
 | settling 340 ns after a select, 258 to 282 mV step (mV) | <= 2 | 0.83 | 0.97 | 0.56 | met, extracted core |
 | column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 31.0 worst | | | met |
 | row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.219 worst | | | met |
-| power while scanning (uW) | <= 260 | 177.7 analog only | | | pending, the sequencer's share comes with the flow |
+| power while scanning (uW) | <= 260 | 300.9 (analog 177.7, sequencer 123.2) | | | missed, pending: the sequencer is three times its 40 uW share until its registers are clock-gated (`signoff sim` of the power bench on commit 2739f94) |
 | scan: rows passing, compared 24 frames after each step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.997) | 0 (2.83) | 0 (2.81) | pending, three attempts; CI run of commit daf47d1, extracted core with its fingers merged |
 | modes: checks passed | 6 | 6 | | | met |
 | servo phase margin (deg) | >= 60 | 68.5 | 65.1 | 71.6 | met |
@@ -51,7 +51,8 @@ signoff's fixed seeds.
 | own row `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met |
 | own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.31 worst, 41.71 worst | met |
 | core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.65 | 45.84 | 43.20 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
-| model gain error, crosstalk, logic bench, flow | | | | | not built, pending |
+| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.696, 0.279 | fast 0, 3.426, 0.093 | met; `signoff sim` of the flow bench on commit 2739f94 (datasheet, section 9) |
+| model gain error, crosstalk, logic bench | | | | | not built, pending |
 
 Before trim the rows' offsets from the calibration row were 68 to 97 mV sigma over the five seeds,
 and after trim 3.2 to 6.1 mV (the trim bench's own `spread_before_mv` and `spread_after_mv`).
@@ -67,8 +68,9 @@ crossings` (commit 0dcfeda) met every budget at the six crossings (datasheet, se
 The sign-off is the machine's `signoff` command, which this project needs and does not contain.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, with its reason. The project also uses ngspice 45 with
-XSPICE `d_cosim`, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the sky130A kit under
-`$PDK_ROOT`, as installed on the machine, and Python 3 with numpy and pytest from PyPI (matplotlib
+XSPICE `d_cosim`, xschem, Icarus Verilog, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts
+under `$FLOW_HOME`, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`, as installed on
+the machine, and Python 3 with numpy and pytest from PyPI (matplotlib
 for the plots).
 
 ## Commands
@@ -77,6 +79,7 @@ for the plots).
 |---|---|
 | `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the scan bench at tt (`signoff sim signoff/column.toml scan --corner tt`): three ngspice runs of `benches/scan.sp` side by side, about 40 minutes. |
 | `make bench BENCH=gain CORNER=ff_hot` | Runs one bench at one corner. |
+| `make flow` | Takes the sequencer through the kit's stock OpenROAD flow on sky130hd into `build/flow/` (`flow/flow.py build`, two OpenROAD threads, about 4 minutes). `make all` includes it. |
 | `make test` | Builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/` side by side (logs in `build/logs/`), prints the logs and `signoff/pending`. |
 | `make trim` | Runs the production trim at tt. `python -m ibara_column.trim --header H --netlist N` runs it on any header and netlist. |
 | `make crossings` | Runs each block's shortest bench at the six crossings of `crossings/crossings.toml` (outside CI). |
@@ -102,8 +105,9 @@ f07c9fa (47 min 7 s). On a 2-core machine it will take far longer.
 | `crossings/` | `crossings.toml`, the crossings and the 50-seed trim run, outside CI |
 | `spice/` | `column_analog.spice` (every analog block), `column.spice` (with the sequencer), `sequencer.spice` (d_cosim bridge) |
 | `rtl/` | `sequencer.sv` and its d_cosim wrapper |
+| `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `constraint.sdc`, `flow.py` (build, and the flow bench's routing and timing check), OpenSTA and OpenROAD scripts, and `scan_activity_tb.sv`, the scan activity for its power |
 | `benches/` | ngspice decks of every row, block benches in `blocks/` |
-| `ibara_column/` | production trim, waveform measurements, scan waveforms, gain spread, long stop, the scan bench (`scanrun.py`) and the merge of the extracted core's parallel fingers (`merge_parallel.py`) |
+| `ibara_column/` | production trim, waveform measurements, scan waveforms, gain spread, long stop, the flow's reports and the sequencer's power (`sta.py`, `seqpower.py`), the scan bench (`scanrun.py`) and the merge of the extracted core's parallel fingers (`merge_parallel.py`) |
 | `signoff/` | `column.toml` and `column_core.toml`, their locked limits files, `pending` |
 | `tests/` | pytest, the sequencer testbench, planted faults |
 | `doc/` | datasheet, design review, design failures, `plots/` and the script that draws them |
