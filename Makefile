@@ -35,7 +35,7 @@ FLOW_RESULTS:= $(BUILD)/flow/results/sky130hd/sequencer/base
 
 flow: $(FLOW_RESULTS)/6_final.odb
 
-$(FLOW_RESULTS)/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/flow.py
+$(FLOW_RESULTS)/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc
 	$(PYTHON) flow/flow.py build
 
 # ---- drawn core -------------------------------------------------------------
