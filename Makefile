@@ -8,7 +8,7 @@ CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buf
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_OPTS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl layout sim bench crossings trim trim-seeds gain-mismatch plots test pytest signoff clean
+.PHONY: all netlists rtl layout sim bench crossings trim trim-seeds gain-mismatch recording plots test pytest signoff clean
 
 all: netlists rtl layout
 
@@ -72,6 +72,14 @@ trim-seeds: all
 # every row's gain under mismatch at ff_hot, five seeds
 gain-mismatch: all
 	signoff sim signoff/column.toml gainspread --corner ff_hot --samples 5 -j 4 --out $(BUILD)/gain_mismatch
+
+# the model's block simulations at tt, then a synthetic recording scanned through all sixteen rows
+RECORDING   := $(BUILD)/recording
+
+recording: all
+	signoff sim signoff/column.toml model --corner tt --out $(RECORDING)
+	$(PYTHON) -m ibara_column.recording --parameters $(RECORDING)/spec/model/tt/model_parameters.json \
+	    --case tests/cases/recording.json --plot doc/plots/recording.png
 
 # The datasheet's PNG plots, from the waveforms of the last signoff run.
 plots:

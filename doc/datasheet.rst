@@ -507,3 +507,105 @@ two rows' gate stubs and is caught by LVS.
 
    Figure 1. The drawn column core (drawn by ``doc/plots/draw_core.py``).
 
+
+9. Model
+========
+
+``ibara_column/model.py`` describes the stopped column by its equations. The gate sees the
+electrode source through Cin against the gate's own admittance, the selected row drives COL with
+its transconductance gm1, and COL's impedance is set by R_col, the legs, the cascode, the DAC, the
+servo input and the follower, with their capacitance. The follower's gain and pole carry COL to
+OUT. Every parameter comes from block simulations that the ``model`` bench runs at the corner on
+the extracted core and the other blocks' schematics, with gmin = 1e-15 S: the core is read as a
+two-port (COL current against gate and COL voltage under two drives), the other blocks through
+ammeters at COL, R_col from its own device in the core's netlist, the servo leg and the hold from
+a drive at HOLD, the OTA from HOLD's response with the window open, the DAC step from codes 16
+and 17, R0 from the gates against 1 fA, and V1's temperature coefficient from the bias mirror
+alone. The same bench runs ``benches/gain.sp`` and compares its stop-mode gain (the lower of the
+two gate states) with the model's.
+
+The table below gives the model against the transistors (``signoff sim ... model``, one corner a
+run, commit 386eb41). The stop-mode ``.ac`` of the same circuit equals the model to 0.001 dB, and
+gain.sp's settled state reads 0.09 to 0.11 dB below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Model gain (dB)
+     - 43.81
+     - 45.06
+     - 42.25
+     -
+   * - Transistor gain, gain.sp (dB)
+     - 43.72
+     - 44.94
+     - 42.16
+     -
+   * - Gain error (dB)
+     - 0.097
+     - 0.110
+     - 0.087
+     - at most 0.5
+   * - gm1 (mS), R_out (kOhm), C_col (fF)
+     - 0.93, 225, 247
+     - 1.01, 238, 253
+     - 0.85, 208, 240
+     -
+   * - Trim step at COL (mV)
+     - 18.8
+     - 19.5
+     - 17.7
+     - 16 to 20
+   * - Settling residual at 340 ns, two poles (%)
+     - 0.26
+     - 0.39
+     - 0.13
+     -
+
+The ``crosstalk`` bench runs ``benches/settle.sp`` and reads the part of the settling error that
+changes sign with the step as the previous row's share. At tt (commit 386eb41) it is 0.22% of a
+273 mV step, an isolation of 53.2 dB against the 40 dB stretch limit, beside the model's
+two-pole estimate of 0.26%.
+
+The model also estimates what ngspice cannot simulate. Each figure below is an estimate, printed
+by the ``model`` bench at the corner (tt, commit 386eb41).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - tt
+     - Basis
+   * - Input noise while scanning, 10 Hz to 10 kHz
+     - 8.2 uVrms
+     - stop-mode 4.7 uVrms, the calibration row's wideband noise through the servo (1.5 uVrms,
+       a correction of 0.22 a frame), the hold's kT/C through the loop (0.2 uVrms), and the
+       column's noise above the row's 75.3 kHz Nyquist frequency folded into the band (6.5 uVrms)
+   * - Gate behind V1 at 1 K a minute
+     - 0.81 mV
+     - V1 moves 2.0 mV/K, R0 = 1.9 TOhm on 12.7 pF; 170 mV at COL, common to every row
+   * - Row against the calibration row at 1 K a minute
+     - 17 mV for each 10% of R0 mismatch
+     - the servo removes only the common part
+   * - Supply change referred to the input at 1 kHz
+     - 1.0 uV/mV
+     - M1's source moves with VDD and its gate follows by 0.11
+
+The continuous-mode noise is 7.5, 8.2 and 9.1 uVrms at ss_cold, tt and ff_hot, under the 10 uVrms
+that the specification sets for the stop mode. It treats the calibration row's samples and the
+folded noise as white and leaves out the servo's removal of noise common to every row.
+
+``make recording`` runs the model bench at tt and scans a synthetic recording through all sixteen
+rows: local field potentials on rows 2, 5, 9 and 14, spikes on rows 3, 9 and 12, the electrode's
+thermal noise, the continuous-mode noise, and the previous slot's residual in every read. Its case
+is ``tests/cases/recording.json``, written with a fixed seed by ``tests/cases/make_recording.py``.
+
+.. figure:: plots/recording.png
+
+   Figure 2. A synthetic recording through the model at tt, input-referred (``make recording``,
+   parameters from the model run of commit 386eb41).

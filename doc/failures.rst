@@ -310,3 +310,16 @@ moved by 3.5 and 3.2 mV over the 25 frames; less that run the worst moves were 0
 0.97%, and the stepped rows' lowest gains 43.66, 44.76 and 42.04 dB. Each of the three parts is a design change of its own: a faster
 falling edge at the column or a later read, a shield between the gate tracks of neighbouring rows,
 and a longer relock before ``valid``.
+
+27. Model's core read with COL held
+===================================
+
+The model's first block deck held COL at its stop level with a voltage source to read the core's
+transconductance and output conductance. From the stop-mode operating point the solver then found
+no direct solution, fell back to a transient operating point, and put row 8's gate at 0.49 V in
+place of 0.843 V, with M1 drawing 283 uA. The gates are held only by their pseudo-resistors, so a
+false gate level still meets the solver's current tolerance. The core's COL admittance read
+44 uS and gm1 0.11 mS, and the model could not be trusted. The deck now leaves COL free wherever a
+gate acts on it, drives it with an AC current, and reads the core as a two-port from two drives.
+COL is held only with every row deselected, where no gate acts on it. The model then agreed with
+the stop-mode ``.ac`` of the same circuit to 0.001 dB (tt, commit 386eb41).

@@ -14,6 +14,7 @@ from .model import ModelError, Parameters
 from .scanwave import SLOT_NS, SLOTS
 
 ROWS = SLOTS - 1
+PLOT_STEP = 6
 
 
 def read_case(path):
@@ -113,12 +114,12 @@ def plot(reads, times, case, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     _, _, _, rows = case
-    figure, axis = plt.subplots(figsize=(6.4, 6.0), dpi=80)
+    figure, axis = plt.subplots(figsize=(6.4, 6.0), dpi=64)
     spacing = 600.0
     for row, read in reads.items():
         lfp, spikes = rows[row]
         colour = "tab:red" if spikes else "tab:blue" if lfp else "0.45"
-        axis.plot(times[row] * 1e3, read * 1e6 - row * spacing, lw=0.5, color=colour)
+        axis.plot(times[row][::PLOT_STEP] * 1e3, read[::PLOT_STEP] * 1e6 - row * spacing, lw=0.5, color=colour)
     axis.set_yticks([-row * spacing for row in reads], [str(row) for row in reads])
     axis.set_xlabel("time (ms)")
     axis.set_ylabel(f"row (input-referred, {spacing:.0f} uV a row)")

@@ -31,7 +31,7 @@ The figures below come from the CI run of commit ebf8aa0 (clean clone, `CI=true 
 benches at gmin = 1e-15 S on commit fad3660 (the CI run used 1e-16 S, at which the stop-mode
 operating point at ss_cold needed ngspice's transient fallback and noise read 84.9 uVrms there).
 column_core is simulated from its Magic extraction and the other blocks from their schematics,
-with junction areas on every device. No figure is from the model yet. Mismatch rows use
+with junction areas on every device. The model rows come from the model bench's block simulations and are marked so. Mismatch rows use
 signoff's fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
@@ -51,7 +51,10 @@ signoff's fixed seeds.
 | own row `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met |
 | own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.31 worst, 41.71 worst | met |
 | core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.65 | 45.84 | 43.20 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
-| model gain error, crosstalk, logic bench, flow | | | | | not built, pending |
+| model gain error against gain.sp (dB) | <= 0.5 | 0.097 | 0.110 | 0.087 | met, model from block simulations; `signoff sim` runs of commit 386eb41 |
+| own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.7 | met; `signoff sim` runs of commit 386eb41 |
+| crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | | | met at tt; `signoff sim` run of commit 386eb41 |
+| logic bench, flow | | | | | not built, pending |
 
 Before trim the rows' offsets from the calibration row were 68 to 97 mV sigma over the five seeds,
 and after trim 3.2 to 6.1 mV (the trim bench's own `spread_before_mv` and `spread_after_mv`).
@@ -82,6 +85,7 @@ for the plots).
 | `make crossings` | Runs each block's shortest bench at the six crossings of `crossings/crossings.toml` (outside CI). |
 | `make trim-seeds` | Runs the production trim over 50 mismatch seeds at tt and counts the row codes that end at 0 or 31 (outside CI). |
 | `make gain-mismatch` | Runs every row's gain under mismatch at ff_hot, five seeds (outside CI). |
+| `make recording` | Runs the model bench at tt and scans the synthetic recording of `tests/cases/recording.json` through all sixteen rows, drawing `doc/plots/recording.png`. |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
 `.ci/run` installs what the tests use and calls `make test`. The clean-clone run of commit
@@ -103,7 +107,7 @@ f07c9fa (47 min 7 s). On a 2-core machine it will take far longer.
 | `spice/` | `column_analog.spice` (every analog block), `column.spice` (with the sequencer), `sequencer.spice` (d_cosim bridge) |
 | `rtl/` | `sequencer.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks of every row, block benches in `blocks/` |
-| `ibara_column/` | production trim, waveform measurements, scan waveforms, gain spread, long stop, the scan bench (`scanrun.py`) and the merge of the extracted core's parallel fingers (`merge_parallel.py`) |
+| `ibara_column/` | column model (`model.py`), crosstalk bench, synthetic recording, production trim, waveform measurements, scan waveforms, gain spread, long stop, the scan bench (`scanrun.py`) and the merge of the extracted core's parallel fingers (`merge_parallel.py`) |
 | `signoff/` | `column.toml` and `column_core.toml`, their locked limits files, `pending` |
 | `tests/` | pytest, the sequencer testbench, planted faults |
 | `doc/` | datasheet, design review, design failures, `plots/` and the script that draws them |
