@@ -570,8 +570,8 @@ gain.sp's settled state reads 0.09 to 0.11 dB below it.
 The ``crosstalk`` bench runs ``benches/settle.sp`` and reads the part of the settling error that
 changes sign with the step as the previous row's share. At tt (commit 386eb41) it is 0.22% of a
 273 mV step, an isolation of 53.2 dB against the 40 dB stretch limit, beside the model's
-two-pole estimate of 0.26%. At ss_cold it is 0.33% of 282 mV, 49.5 dB (model 0.39%). The
-ff_hot run was not finished when these figures were written.
+two-pole estimate of 0.26%. At ss_cold it is 0.33% of 282 mV, 49.5 dB (model 0.39%), and at ff_hot
+0.10% of 258 mV, 59.8 dB (model 0.13%).
 
 The model also estimates what ngspice cannot simulate. Each figure below is an estimate, printed
 by the ``model`` bench at the corner (tt, commit 386eb41).

@@ -53,7 +53,7 @@ signoff's fixed seeds.
 | core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.65 | 45.84 | 43.20 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
 | model gain error against gain.sp (dB) | <= 0.5 | 0.097 | 0.110 | 0.087 | met, model from block simulations; `signoff sim` runs of commit 386eb41 |
 | own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.7 | met; `signoff sim` runs of commit 386eb41 |
-| crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | 49.5 | | met at tt and ss_cold, ff_hot not run yet; `signoff sim` runs of commit 386eb41 |
+| crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | 49.5 | 59.8 | met; `signoff sim` runs of commit 386eb41 |
 | logic bench, flow | | | | | not built, pending |
 
 Before trim the rows' offsets from the calibration row were 68 to 97 mV sigma over the five seeds,
