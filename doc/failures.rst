@@ -312,7 +312,7 @@ falling edge at the column or a later read, a shield between the gate tracks of 
 and a longer relock before ``valid``.
 
 27. Sequencer power over its share
-==================================
+===========================
 
 The first routed sequencer drew 149.0 uW at tt while scanning (``python3 -m
 ibara_column.seqpower``: ``report_power`` of the routed netlist with the scan activity of
@@ -332,3 +332,16 @@ outside a calibration pass). Behind three gates (sky130_fd_sc_hd__dlclkp_1, thro
 about 49 uW with the gates' own 1.5 uW. Loading the selects, the code and the slot counter (27
 registers, 11.8 uW) only at slot edges, one clock in four, would save about 9 uW more and bring
 the sequencer near 40 uW. These are estimates from one report, not runs.
+=======
+28. Model's core read with COL held
+===================================
+
+The model's first block deck held COL at its stop level with a voltage source to read the core's
+transconductance and output conductance. From the stop-mode operating point the solver then found
+no direct solution, fell back to a transient operating point, and put row 8's gate at 0.49 V in
+place of 0.843 V, with M1 drawing 283 uA. The gates are held only by their pseudo-resistors, so a
+false gate level still meets the solver's current tolerance. The core's COL admittance read
+44 uS and gm1 0.11 mS, and the model could not be trusted. The deck now leaves COL free wherever a
+gate acts on it, drives it with an AC current, and reads the core as a two-port from two drives.
+COL is held only with every row deselected, where no gate acts on it. The model then agreed with
+the stop-mode ``.ac`` of the same circuit to 0.001 dB (tt, commit 386eb41).
