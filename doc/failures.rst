@@ -345,3 +345,24 @@ false gate level still meets the solver's current tolerance. The core's COL admi
 gate acts on it, drives it with an AC current, and reads the core as a two-port from two drives.
 COL is held only with every row deselected, where no gate acts on it. The model then agreed with
 the stop-mode ``.ac`` of the same circuit to 0.001 dB (tt, commit 386eb41).
+
+29. Limit detector's first replicas
+===================================
+
+The limit detector compares HOLD with two gate levels made by replicas of the column's legs at
+a small fraction of their current: a replica at VBN carries the fixed leg's current density, and
+two diodes fed from it by a PMOS mirror give the levels at which the servo leg would carry 1.2
+and 0.15 of the fixed leg (its authority of +-30% of the column current). Three things failed on
+the way, each in the detector bench at tt, ss_cold and ff_hot.
+
+The replicas were first drawn at W 0.5 and L 50 to 100, for 0.2 uA. The kit's models here end at
+L = 20 um ("could not find a valid modelname"), so each replica became a stack of devices of
+L = 20 in series. A stack of W 0.42 L 20 devices then found no operating point at ss_cold (every
+node NaN, the same with two or three in series, while a single device, W 0.5, or L 16 solved),
+so the stacks are W 0.5. With mirror ratios of 0.2 and 1.6 set from the square law, the levels
+put the servo leg at 0.37 and 1.05 of the fixed leg at tt, not 0.15 and 1.2: the narrow, long
+replicas are not at the same inversion level as the W 9 L 8 servo leg. The ratios were set from
+two runs instead (the low diode three fingers wide at 0.4 of the reference current, the high one
+at 1.8), which gives 0.15 to 0.17 and 1.12 to 1.20 over the three corners. The first bench also
+swept HOLD with ``.dc`` at 0.2 mV steps and needed gmin stepping at every point (15 minutes at
+tt); it now ramps HOLD in one transient, which takes under a minute.
