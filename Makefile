@@ -21,7 +21,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@test -s $@
 
 # ---- sequencer --------------------------------------------------------------
-RTL         := rtl/sequencer_cosim.sv rtl/sequencer.sv
+RTL         := rtl/sequencer_cosim.sv rtl/sequencer.sv rtl/clock_gate.sv
 IVERILOG    := iverilog -g2012
 
 rtl: $(BUILD)/rtl/sequencer.vvp
@@ -35,7 +35,7 @@ FLOW_RESULTS:= $(BUILD)/flow/results/sky130hd/sequencer/base
 
 flow: $(FLOW_RESULTS)/6_final.odb
 
-$(FLOW_RESULTS)/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc
+$(FLOW_RESULTS)/6_final.odb: rtl/sequencer.sv rtl/clock_gate.sv flow/config.mk flow/constraint.sdc
 	$(PYTHON) flow/flow.py build
 
 # ---- drawn core -------------------------------------------------------------

@@ -9,7 +9,9 @@ export DESIGN_NAME          = sequencer
 export DESIGN_NICKNAME      = sequencer
 export PLATFORM             = sky130hd
 
-export VERILOG_FILES        = $(PROJECT_DIR)/rtl/sequencer.sv
+export VERILOG_FILES        = $(PROJECT_DIR)/rtl/sequencer.sv $(PROJECT_DIR)/rtl/clock_gate.sv
+# maps rtl/clock_gate.sv to the kit's sky130_fd_sc_hd__dlclkp_1
+export VERILOG_DEFINES      = -D OPENROAD_CLKGATE
 export SDC_FILE             = $(FLOW_DIR)constraint.sdc
 export SYNTH_HDL_FRONTEND   = slang
 

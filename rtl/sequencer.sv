@@ -71,18 +71,21 @@ module sequencer (
     assign stop_request = stop_sync[1];
 
     // ---- configuration registers -------------------------------------------
+    // clocked by a write alone
     logic [16:0][4:0] row_code;
     logic [7:0]       pass_length;
+    logic             config_clk;
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    clock_gate config_gate (.clk(clk), .enable(cfg_we), .gated_clk(config_clk));
+
+    always_ff @(posedge config_clk or negedge reset_n) begin
         if (!reset_n) begin
             row_code    <= {17{CODE_RESET}};
             pass_length <= LENGTH_RESET;
-        end else if (cfg_we) begin
-            if (cfg_addr <= LAST_SLOT)
-                row_code[cfg_addr] <= cfg_data[4:0];
-            else if (cfg_addr == ADDR_LENGTH)
-                pass_length <= cfg_data;
+        end else if (cfg_addr <= LAST_SLOT) begin
+            row_code[cfg_addr] <= cfg_data[4:0];
+        end else if (cfg_addr == ADDR_LENGTH) begin
+            pass_length <= cfg_data;
         end
     end
 
@@ -175,20 +178,41 @@ module sequencer (
         end
     end
 
+    // ---- gated clocks --------------------------------------------------------
+    // The mode, the slot, the frame and the registered selects and code change
+    // only on the edge that starts a slot (phase 0), because every request and
+    // every mode change restarts the phase there, so they are clocked one edge
+    // in four. The pass counter counts only in a calibration pass and is
+    // cleared on the edge that enters one, so it is clocked only then.
+    logic slot_edge;
+    logic slot_clk;
+    logic pass_clk;
+
+    assign slot_edge = phase_next == 2'd0;
+
+    clock_gate slot_gate (.clk(clk), .enable(slot_edge), .gated_clk(slot_clk));
+    clock_gate pass_gate (.clk(clk), .enable(mode_next == CALIBRATE), .gated_clk(pass_clk));
+
     always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) phase <= 2'd0;
+        else          phase <= phase_next;
+    end
+
+    always_ff @(posedge slot_clk or negedge reset_n) begin
         if (!reset_n) begin
             mode       <= CALIBRATE;
-            phase      <= 2'd0;
             slot_count <= 5'd0;
             frame      <= 3'd0;
-            pass_count <= 16'd0;
         end else begin
             mode       <= mode_next;
-            phase      <= phase_next;
             slot_count <= slot_next;
             frame      <= frame_next;
-            pass_count <= pass_next;
         end
+    end
+
+    always_ff @(posedge pass_clk or negedge reset_n) begin
+        if (!reset_n) pass_count <= 16'd0;
+        else          pass_count <= pass_next;
     end
 
     // ---- limit detector and automatic calibration pass -----------------------
@@ -213,6 +237,7 @@ module sequencer (
     logic [1:0] limit_run;
     logic [4:0] clear_run;
     logic [1:0] auto_passes;
+    logic       detector_clk;
 
     assign armed        = mode == CONTINUOUS;
     assign strobe       = armed && slot_count == 5'd1 && phase == 2'd0;
@@ -221,7 +246,13 @@ module sequencer (
     assign relocked     = judge && !limit_seen && clear_run == LOCK_WINDOWS - 5'd1;
     assign auto_request = trip && !alarm && auto_passes != RETRIES;
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    // While scanning the detector is clocked only on the strobe, the judgement
+    // and a cal request. Outside continuous scan its runs are cleared on the
+    // slot edges, which every disarmed stretch contains before it is armed again.
+    clock_gate detector_gate (.clk(clk), .enable(strobe | judged | cal_request | (~armed & slot_edge)),
+                              .gated_clk(detector_clk));
+
+    always_ff @(posedge detector_clk or negedge reset_n) begin
         if (!reset_n) begin
             judged      <= 1'b0;
             limit_seen  <= 1'b0;
@@ -276,23 +307,28 @@ module sequencer (
     assign code_slot     = mode_next == RELEASE ? 5'd0 : slot_next;
     assign scanning_next = mode_next == RELOCK || mode_next == CONTINUOUS;
 
+    always_ff @(posedge slot_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            sel_n_slot    <= ~17'd1;
+            code_slot_reg <= CODE_RESET;
+            valid         <= 1'b0;
+            cal_open      <= 1'b1;
+            settling      <= 1'b0;
+        end else begin
+            sel_n_slot    <= mode_next == RELEASE ? '1 : ~(17'd1 << slot_next);
+            code_slot_reg <= row_code[code_slot];
+            valid         <= mode_next == CONTINUOUS || mode_next == STOP;
+            cal_open      <= mode_next == CALIBRATE;
+            settling      <= mode_next == RELEASE && frame_next != LAST_RELEASE;
+        end
+    end
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            sel_n_slot  <= ~17'd1;
-            code_slot_reg <= CODE_RESET;
             sample_slot <= 1'b0;
-            valid       <= 1'b0;
-            cal_open    <= 1'b1;
-            settling    <= 1'b0;
             window_rise <= 1'b0;
         end else begin
-            sel_n_slot  <= mode_next == RELEASE ? '1 : ~(17'd1 << slot_next);
-            if (phase_next == 2'd0)
-                code_slot_reg <= row_code[code_slot];
             sample_slot <= phase_next == 2'd3;
-            valid       <= mode_next == CONTINUOUS || mode_next == STOP;
-            cal_open    <= mode_next == CALIBRATE;
-            settling    <= mode_next == RELEASE && frame_next != LAST_RELEASE;
             window_rise <= scanning_next && slot_next == 5'd0 && (phase_next == 2'd3 || mode_next == RELOCK);
         end
     end

@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sequencer.sv"
+CLOCK_GATE = ROOT / "rtl" / "clock_gate.sv"
 BENCH = ROOT / "tests" / "sequencer_tb.sv"
 SUMMARY = re.compile(r"^sequencer_tb: (\d+) checks, (\d+) mismatches$", re.MULTILINE)
 
@@ -37,8 +38,8 @@ PLANTED = {
         "mode_next == RELEASE ? ~17'd1 :",
     ),
     "code_loaded_mid_slot": (
-        "if (phase_next == 2'd0)",
-        "if (1'b1)",
+        "assign slot_edge = phase_next == 2'd0;",
+        "assign slot_edge = 1'b1;",
     ),
     "calibration_row_selected_on_time": (
         "assign sel_n  = early_select ? ~17'd1 : sel_n_slot;",
@@ -68,7 +69,7 @@ def run_bench(rtl, folder):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog (iverilog, vvp) is not installed"
     image = folder / "sequencer_tb.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-s", "sequencer_tb", "-o", str(image), str(rtl), str(BENCH)],
+        ["iverilog", "-g2012", "-s", "sequencer_tb", "-o", str(image), str(rtl), str(CLOCK_GATE), str(BENCH)],
         capture_output=True, text=True,
     )
     assert build.returncode == 0, build.stdout + build.stderr

@@ -11,6 +11,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+CLOCK_GATE = ROOT / "rtl" / "clock_gate.sv"
 TESTS = ("reset_outputs", "sequencer_against_reference")
 
 
@@ -21,8 +22,9 @@ def run_bench(rtl, build):
     os.environ.pop("PYTEST_CURRENT_TEST", None)
     from cocotb_tools.runner import get_runner
 
-    if not rtl.is_file():
-        raise RuntimeError(f"no RTL at {rtl}")
+    for source in (rtl, CLOCK_GATE):
+        if not source.is_file():
+            raise RuntimeError(f"no RTL at {source}")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is not installed")
@@ -33,7 +35,7 @@ def run_bench(rtl, build):
     figures = build / "figures.json"
 
     runner = get_runner("icarus")
-    runner.build(sources=[rtl], hdl_toplevel="sequencer", build_dir=build,
+    runner.build(sources=[rtl, CLOCK_GATE], hdl_toplevel="sequencer", build_dir=build,
                  timescale=("1ns", "1ps"), always=True, log_file=build / "build.log")
     python_path = os.pathsep.join(filter(None, [str(HERE), os.environ.get("PYTHONPATH")]))
     try:

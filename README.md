@@ -108,7 +108,7 @@ f07c9fa (47 min 7 s). On a 2-core machine it will take far longer.
 | `layout/` | `column_core.tcl`, the Magic script that draws the core with the kit's device generators |
 | `crossings/` | `crossings.toml`, the crossings and the 50-seed trim run, outside CI |
 | `spice/` | `column_analog.spice` (every analog block), `column.spice` (with the sequencer), `sequencer.spice` (d_cosim bridge) |
-| `rtl/` | `sequencer.sv` and its d_cosim wrapper |
+| `rtl/` | `sequencer.sv`, its clock gate `clock_gate.sv` and its d_cosim wrapper |
 | `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `constraint.sdc`, `flow.py` (build, and the flow bench's routing and timing check), OpenSTA and OpenROAD scripts, and `scan_activity_tb.sv`, the scan activity for its power |
 | `benches/` | ngspice decks of every row, block benches in `blocks/` |
 | `ibara_column/` | column model (`model.py`), crosstalk bench, synthetic recording, production trim, waveform measurements, scan waveforms, gain spread, long stop, the flow's reports and the sequencer's power (`sta.py`, `seqpower.py`), the scan bench (`scanrun.py`) and the merge of the extracted core's parallel fingers (`merge_parallel.py`) |
