@@ -198,7 +198,7 @@ The table is written whole or not at all. A missing or unreadable netlist, a fai
 or a bad table stops the trim with a non-zero exit.
 
 6. Electrical characteristics
-============================
+=============================
 
 The figures below were simulated with column_core from its Magic extraction and the other
 blocks from their schematics, with junction areas on every device. They come from the CI run of
@@ -266,11 +266,11 @@ The table below lists the rows of the specification and the own rows.
      - 
      - 185 uW share
    * - Power while scanning, with the sequencer
-     - tt; ``signoff sim`` of the power bench on commit 2739f94, sequencer from its routed netlist
+     - tt; ``signoff sim`` of the power bench on commit f19f711, sequencer from its routed netlist
      - 
-     - 300.9 uW
+     - 210.8 uW
      - 
-     - at most 260 uW (missed, pending)
+     - at most 260 uW
    * - Scan, quiet slots' move 24 frames after +-1 mV steps
      - with the sequencer, even or odd rows stepped; CI run of commit daf47d1
      - 0.997% (tt, 16 rows pass)
@@ -523,6 +523,36 @@ The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow
 ss_100C_1v60 view) and the fast corner (ff_n40C_1v95), which lie just outside the macro's 1.7 to
 1.9 V and 0 to 60 C, with a hold margin of 0.1 ns. Its clock tree is built from clkbuf_4.
 
+Four latch-based clock gates (``rtl/clock_gate.sv``) clock the registers only when they can
+change. The flow maps each to the kit's sky130_fd_sc_hd__dlclkp_1 through OpenROAD-flow-scripts'
+``OPENROAD_CLKGATE`` (``VERILOG_DEFINES`` in ``flow/config.mk``) and builds a clock tree behind
+each. OpenSTA times each gate's enable against its clock pin with the rest of the design. On the
+flow bench's netlist and parasitics of commit f19f711 the enables kept at least 66.7 ns of setup
+and 0.300 ns of hold slack (``report_checks`` to the gates' GATE pins at slow and fast). The gated
+registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Registers
+     - Enabled
+   * - config_gate
+     - seventeen codes, pass length
+     - on a register write (cfg_we)
+   * - slot_gate
+     - mode, slot, frame, registered selects and code, valid, cal_open, settling
+     - on the edge that starts a slot, one edge in four
+   * - pass_gate
+     - pass counter
+     - in a calibration pass and on the edge that enters one
+   * - detector_gate
+     - limit detector and automatic-pass counter, alarm
+     - on the strobe, the judgement and a cal request, and outside continuous scan on slot edges
+
+The phase, the synchronisers, sample, the servo window and the early select stay on the free
+clock.
+
 The port budgets are those of a hard macro on the chip's own clk, as listed below. Every delay
 counts from the clk edge at the macro's pin, and the clock carries 0.2 ns of setup and 0.05 ns of
 hold uncertainty and a 5% derate, early and late.
@@ -548,7 +578,7 @@ its report) and runs its own antenna check, then times the final netlist in one 
 each corner, with that corner's Liberty alone and parasitics extracted from the routed database
 with the kit's max (slow) or min (fast) RC rules. Any missing report, unparsed line or
 unconstrained path fails the bench. The figures below are from ``signoff sim signoff/column.toml
-flow --corner tt`` on commit 2739f94.
+flow --corner tt`` on commit f19f711.
 
 .. list-table::
    :header-rows: 1
@@ -557,50 +587,57 @@ flow --corner tt`` on commit 2739f94.
      - Slow
      - Fast
      - Limit
-   * - Worst setup slack (the code outputs' 5 ns window at slow)
-     - 0.696 ns
-     - 3.426 ns
+   * - Worst setup slack (the early select into sel_n, 5 ns window)
+     - 0.298 ns
+     - 3.263 ns
      - at least 0
    * - Worst hold slack (removal of the synchronised reset at fast)
-     - 0.279 ns
-     - 0.093 ns
+     - 0.527 ns
+     - 0.133 ns
      - at least 0
    * - Routing and antenna violations
      - 0
      -
      - 0
 
-The block is 154.7 um square (23,937 um2) with 1,402 cells, taps included, of which 159 are
-registers, 17 clock buffers and 129 buffers from timing repair. The flow took 231 s on two
-threads of this 8-core machine beside other runs, 145 s of it in detailed routing. The kit's
-KLayout deck (the flow's ``make drc``) found nothing in the GDS of an earlier build that differed
-only in its clock tree. It is not run in ``make flow``.
+The block is 159.9 um square (25,557 um2) with 1,505 cells, taps included and fill left out, of
+which 168 are registers, 4 clock gates, 32 clock buffers with 12 balancing loads and 80 hold
+buffers. The flow took 153 s on two threads of this 8-core machine beside other runs, 81 s of it
+in detailed routing. The kit's KLayout deck (the flow's ``make drc``) found nothing in the GDS of
+an earlier, ungated build. It was not run on this one and is not run in ``make flow``.
 
 The sequencer's power while scanning comes from ``report_power`` on the routed netlist at tt
 with parasitics from the kit's nominal RC rules and the activity of ``flow/scan_activity_tb.sv``.
 That testbench runs the routed netlist on the kit's cell models in Icarus (unit delays), writes
 the seventeen codes and a one-unit pass length through the register port, requests a pass, and
 dumps eight frames of continuous scan after the relock. It checks every slot's code on the way.
-Inputs that it does not know are held low. The table below gives the breakdown
-(``python3 -m ibara_column.seqpower``, commit 2739f94).
+Inputs that it does not know are held low. The table below gives the breakdown from the power
+bench (``signoff sim signoff/column.toml power --corner tt`` on commit f19f711), beside the
+ungated sequencer of commit 57a8143 (``python3 -m ibara_column.seqpower``).
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - Power at tt
-   * - Registers (159, each clocked every cycle)
-     - 67.2 uW
-   * - Clock tree (17 clkbuf_4 and its wires)
-     - 46.7 uW
+     - Gated (f19f711)
+     - Ungated (57a8143)
+   * - Registers
+     - 10.6 uW
+     - 72.3 uW
+   * - Clock tree (buffers, balancing loads, clock gates and wires)
+     - 14.5 uW
+     - 45.9 uW
    * - Combinational logic
-     - 9.2 uW
-   * - Total (leakage 4.6 nW)
-     - 123.2 uW
+     - 7.9 uW
+     - 9.3 uW
+   * - Total (leakage 4.9 nW)
+     - 33.1 uW
+     - 127.6 uW
 
-This is three times the sequencer's 40 uW share. The codes, the pass length and the pass counter
-(109 registers, 45.1 uW) hold still while scanning, and gating their clock is estimated to bring
-the sequencer near 49 uW (``doc/failures.rst``, note 27).
+The sequencer is within its 40 uW share, and the macro draws 210.8 uW with the analog blocks'
+177.7 uW. Most of what is left is on the free clock. Its tree takes 11.0 uW, of which 4.1 uW
+are five delay buffers and two loads that delay the twelve free registers to match the deeper
+trees behind the gates, and those registers take 5.9 uW (``doc/failures.rst``, note 27).
 
 
 10. Model

@@ -101,8 +101,8 @@ missing, and the same item stands in ``signoff/pending``.
      - minor
      - The sequencer's share is to come from its synthesised netlist.
      - The ``power`` bench adds ``report_power`` of the routed sequencer on its own scan
-       activity. It reads 123.2 uW, not 45 uW, so the power row is pending
-       (``doc/failures.rst``, note 27).
+       activity. It read 123.2 uW ungated (commit 2739f94) and reads 33.1 uW with the
+       registers clock-gated (commit f19f711, ``doc/failures.rst``, note 27).
    * - R12
      - A mode run from a supply ramp through a 2.5 ms pass breaks the CI time.
      - risks CI time

@@ -312,7 +312,7 @@ falling edge at the column or a later read, a shield between the gate tracks of 
 and a longer relock before ``valid``.
 
 27. Sequencer power over its share
-===========================
+==================================
 
 The first routed sequencer drew 149.0 uW at tt while scanning (``python3 -m
 ibara_column.seqpower``: ``report_power`` of the routed netlist with the scan activity of
@@ -323,16 +323,28 @@ more. The tree is now built from clkbuf_4 (``CTS_BUF_LIST`` in ``flow/config.mk`
 46.7 uW with the clock-pin slew near 140 ps at tt, and the sequencer draws 123.2 uW. clkbuf_2
 saved 3.7 uW more at a 240 ps slew and was not kept.
 
-The rest needs clock gating in ``rtl/sequencer.sv``. The per-instance report of the same run
-puts 45.1 uW in the 109 registers that hold still while scanning: the seventeen codes (85
-registers, 35.2 uW), the pass length (8, 3.3 uW) and the pass counter (16, 6.6 uW, held at 0
-outside a calibration pass). Behind three gates (sky130_fd_sc_hd__dlclkp_1, through ORFS's
-``OPENROAD_CLKGATE``) enabled by a write to their address or by the pass, they would save those
-45.1 uW and, with the tree scaled to the 53 sinks left, about 31 uW of its 46.7 uW, which gives
-about 49 uW with the gates' own 1.5 uW. Loading the selects, the code and the slot counter (27
-registers, 11.8 uW) only at slot edges, one clock in four, would save about 9 uW more and bring
-the sequencer near 40 uW. These are estimates from one report, not runs.
-=======
+The rest needed clock gating in ``rtl/sequencer.sv``. With the automatic calibration pass added
+(171 registers in the routed netlist) the ungated sequencer drew 127.6 uW (commit 57a8143,
+registers 72.3 uW, clock tree 45.9 uW, combinational 9.3 uW). Four latch-based gates
+(``rtl/clock_gate.sv``, mapped by the flow to sky130_fd_sc_hd__dlclkp_1 through ORFS's
+``OPENROAD_CLKGATE``) now clock the registers only when they can change. The codes and the pass
+length take a clock only on a write, the pass counter only in a calibration pass, and the limit
+detector only on its strobe, its judgement, a cal request and, outside continuous scan, the slot
+edges. The mode, the slot and frame counters and the registered selects, code, valid, cal_open and
+settling change only on the edge that starts a slot, so they are clocked one edge in four. Twelve
+registers stay on the free clock (the phase, the synchronisers, sample, the window and the early
+select). The outputs still follow the reference at every edge (logic bench and ``tests/sequencer_tb.sv``
+with no mismatch), and ``cosim_check`` prints the same figures as on 57a8143.
+
+The sequencer now draws 33.1 uW at tt while scanning (``signoff sim`` of the power bench on commit
+f19f711): registers 10.6 uW, clock tree with the gates 14.5 uW and combinational logic 7.9 uW, so
+``p_uw`` is 210.8 uW with the analog blocks' 177.7 uW. A per-instance report of the same netlist
+and activity puts 11.0 uW in the free clock's tree, 4.1 uW of it in five delay buffers and two
+bufinv_16 loads that delay the twelve free registers (5.9 uW) to match the deeper trees behind the
+gates, 2.1 uW in the slot gate's tree and 1.2 uW in the four gates. That later clock leaves the
+early select 0.298 ns of setup slack into its 5 ns window at the slow corner (0.696 ns on commit
+2739f94, then on the code outputs).
+
 28. Model's core read with COL held
 ===================================
 

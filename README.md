@@ -42,7 +42,7 @@ signoff's fixed seeds.
 | settling 340 ns after a select, 258 to 282 mV step (mV) | <= 2 | 0.83 | 0.97 | 0.56 | met, extracted core |
 | column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 31.0 worst | | | met |
 | row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.219 worst | | | met |
-| power while scanning (uW) | <= 260 | 300.9 (analog 177.7, sequencer 123.2) | | | missed, pending: the sequencer is three times its 40 uW share until its registers are clock-gated (`signoff sim` of the power bench on commit 2739f94) |
+| power while scanning (uW) | <= 260 | 210.8 (analog 177.7, sequencer 33.1) | | | met; sequencer within its 40 uW share with its registers clock-gated (`signoff sim` of the power bench on commit f19f711, datasheet, section 9) |
 | scan: rows passing, compared 24 frames after each step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.997) | 0 (2.83) | 0 (2.81) | pending, three attempts; CI run of commit daf47d1, extracted core with its fingers merged |
 | modes: checks passed | 6 | 6 | | | met |
 | servo phase margin (deg) | >= 60 | 68.5 | 65.1 | 71.6 | met |
@@ -51,7 +51,7 @@ signoff's fixed seeds.
 | own row `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met |
 | own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.31 worst, 41.71 worst | met |
 | core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.65 | 45.84 | 43.20 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
-| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.696, 0.279 | fast 0, 3.426, 0.093 | met; `signoff sim` of the flow bench on commit 2739f94 (datasheet, section 9) |
+| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.298, 0.527 | fast 0, 3.263, 0.133 | met; `signoff sim` of the flow bench on commit f19f711 (datasheet, section 9) |
 | model gain error against gain.sp (dB) | <= 0.5 | 0.097 | 0.110 | 0.087 | met, model from block simulations; `signoff sim` runs of commit 386eb41 |
 | own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.7 | met; `signoff sim` runs of commit 386eb41 |
 | crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | 49.5 | 59.8 | met; `signoff sim` runs of commit 386eb41 |
