@@ -2,9 +2,9 @@
 .. datasheet.rst: datasheet of the ibara-column macro
 .. ----------------------------------------------------------------------------
 
-==========================================
+=============================================
 ibara-column: trimmed 16-row recording column
-==========================================
+=============================================
 
 1. Description
 ==============
@@ -36,7 +36,75 @@ The core (seventeen rows with their capacitors, R_col and the legs) is drawn wit
 device generators, in a mirrored order with the calibration row in the middle and a ring of
 dummy capacitor units, and the column's figures are simulated on its extraction.
 
-2. Ports
+A SystemVerilog sequencer, clock-gated and taken through the kit's stock OpenROAD flow (section
+11), drives the selects, the codes and the servo window, and starts a calibration pass by itself
+when a limit detector finds HOLD at the end of the servo leg's authority, as after a supply step
+(section 5; the detector cell is built, but not yet wired into the column, section 12). A Python
+model of the column, with its parameters from block simulations at each corner, is compared with
+the transistors and estimates what ngspice cannot simulate (section 8).
+
+
+2. Operating conditions
+=======================
+
+The macro works over the conditions below. Every row of section 7 is simulated at the three
+corners that follow them, with the kit's models at that process and its resistor and capacitor
+corners. Mismatch rows use the kit's mismatch models with the sign-off command's fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.7 to 1.9 V
+   * - Temperature
+     - 0 to 60 C
+   * - IREF
+     - 5 uA into the macro
+   * - VCM
+     - 0.9 V, high impedance
+   * - clk
+     - 10.24 MHz
+   * - OUT load
+     - up to 2 pF
+   * - Electrode (each IN)
+     - 725 kOhm with 620 pF plus 10 pF (the benches' electrode model)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors
+     - Capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 25
+     - nominal
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.7
+     - 0
+     - high
+     - high
+   * - ff_hot
+     - ff
+     - 1.9
+     - 60
+     - low
+     - low
+
+Slow and cold at the low supply is the corner of headroom and speed; fast and hot at the high
+supply is the corner of leakage, noise and the pseudo-resistors. The crossings between them are
+in section 9.
+
+
+3. Ports
 ========
 
 The macro has the ports listed below.
@@ -85,9 +153,14 @@ The macro has the ports listed below.
      - high in phase 3 of every slot (293 ns to the end of the slot, to 342 ns in slot 16)
    * - valid
      - output
-     - low through every calibration pass, release and relock
+     - low through every calibration pass, release and relock, automatic passes included
+   * - alarm
+     - output
+     - high after three automatic calibration passes in a row have failed to relock, cleared by
+       reset or cal
 
-3. Registers
+
+4. Registers
 ============
 
 The registers below are written through the configuration port. Reset sets every code to 16 and
@@ -109,7 +182,8 @@ the pass length to 120.
      - 7:0
      - calibration pass length in units of 256 clk (25 us), 0 gives 256 units
 
-4. Timing and modes
+
+5. Timing and modes
 ===================
 
 A frame is seventeen slots of four clk periods (390.6 ns). The select and the DAC code change
@@ -169,7 +243,26 @@ V1, so that all seventeen gates freeze in the same select state, and the servo r
 common step during relock. In stop mode the servo's hold is guarded and the select step is
 cancelled in each row, so a stopped row keeps its level for the length of a stop.
 
-5. Production trim
+The column starts a calibration pass by itself when HOLD has run out of authority. The limit
+detector's comparators (section 12) are latched as the servo window closes in slot 0 and hold
+their decision until the next window closes. The sequencer reads them on the rising clk edge
+that ends phase 0 of slot 1, 146 ns after the window closes, and acts on them one clk later.
+Only windows of continuous scan with ``valid`` high are counted; reset, a calibration pass,
+release, relock and stop restart the count. When four counted windows in a row find HOLD at
+either limit, ``valid`` falls and a calibration pass starts, as for a cal request, followed by the
+usual release and relock. An automatic pass has relocked once sixteen counted windows in a row
+(106 us) find HOLD at neither limit. After three automatic passes with no relock between them,
+the next trip starts no pass: ``alarm`` rises and the scan goes on with ``valid`` high. ``alarm``
+stays high until reset or a cal request, which also clears the count of passes. A stop and the
+pass on its exit leave ``alarm`` and the count as they are.
+
+In the analog netlist of this release the detector cell is not yet wired to the sequencer: its
+inputs ``lim_hi`` and ``lim_lo`` are held low in the ``d_cosim`` wrapper, so the transistor-level
+benches never start an automatic pass. The automatic pass, the retry limit and ``alarm`` are
+checked in the logic bench (section 11), and the detector alone in its block bench (section 12).
+
+
+6. Production trim
 ==================
 
 ``python -m ibara_column.trim`` runs from the reset state at 25 C and 1.8 V. It releases the
@@ -197,132 +290,316 @@ The trim table is plain text with one line a slot. Lines beginning with ``#`` ar
 The table is written whole or not at all. A missing or unreadable netlist, a failed simulation
 or a bad table stops the trim with a non-zero exit.
 
-6. Electrical characteristics
+
+7. Electrical characteristics
 =============================
 
-The figures below were simulated with column_core from its Magic extraction and the other
-blocks from their schematics, with junction areas on every device. They come from the CI run of
-commit ebf8aa0 (clean clone, ``CI=true bash .ci/run``, 2026-12-23), except noise and the low
-corner, which come from ``signoff sim`` runs of the same benches at gmin = 1e-15 S on commit
-fad3660, because at the CI run's 1e-16 S the stop-mode operating point at ss_cold needed
-ngspice's transient fallback. The scan row is open after three recorded attempts
-(``doc/failures.rst``, notes 24 to 26, and ``signoff/pending``): the scan bench runs the column
-with its sequencer three times from one reset state (no step, even rows stepped, odd rows
-stepped) and compares each slot 24 frames after the step; the quiet slots' move is near the 1%
-limit, made of the previous slot's settling residual, the drawn gate-to-gate coupling and the
-servo still settling after the relock.
-
-The table below lists the rows of the specification and the own rows.
+The table below gives every row of the specification and the project's own rows at every
+corner where it runs, with the figure that the sign-off command judges, its limit, the source
+of the figure and the run that made it. "Extracted" means that column_core was simulated from
+its Magic extraction and the other blocks from their schematics, with junction areas on every
+device; "merged" is the same extraction with its parallel fingers merged into one device each
+(section 7.1); "model" is the Python model of section 8 with its parameters from block
+simulations at the corner. Mismatch rows use the sign-off command's fixed seeds. The runs are
+the CI run of commit ebf8aa0 (clean clone, ``CI=true bash .ci/run``, 2026-12-23), the CI run of
+commit daf47d1 (clean clone, 2026-12-23), and ``signoff sim`` runs of single benches on the
+commits named. Noise and the low corner are from ``signoff sim`` runs at gmin = 1e-15 S on commit
+fad3660; the noise bench at tt gave the same 4.69 uVrms on commit 79098a9.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Condition
-     - Min
-     - Typ (tt)
-     - Max
+   * - Row (figure)
      - Limit
-   * - Gain, IN to OUT, 1 kHz
-     - stop mode, electrode model, 2 pF, lower of two gate states
-     - 42.16 dB (ff_hot)
-     - 43.72 dB
-     - 44.94 dB (ss_cold)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run
+   * - gain (``gain.gain_db``), IN to OUT at 1 kHz, stop mode, lower of two gate states
      - at least 40 dB
-   * - Input-referred noise, 10 Hz to 10 kHz
-     - ``.noise`` estimate, electrode included
-     - 4.40 uVrms (ss_cold)
-     - 4.69 uVrms
-     - 5.02 uVrms (ff_hot)
-     - at most 10 uVrms
-   * - Low-frequency corner
-     - pseudo-resistors high, gmin 1e-15 S
-     - 0.0031 Hz (ss_cold)
-     - 0.0071 Hz
-     - 0.0166 Hz (ff_hot)
+     - 43.72
+     - 44.94
+     - 42.16
+     - extracted
+     - CI ebf8aa0
+   * - noise (``noise.vn_uvrms``), input-referred, 10 Hz to 10 kHz, ``.noise``
+     - at most 10 uVrms (stretch 6)
+     - 4.69
+     - 4.40
+     - 5.02
+     - extracted
+     - fad3660
+   * - low_corner (``lowcorner.fl_hz``)
      - at most 2 Hz
-   * - Settling error 340 ns after a select
-     - 258 to 282 mV step with code change
-     - 0.56 mV (ff_hot)
-     - 0.83 mV
-     - 0.97 mV (ss_cold)
+     - 0.0071
+     - 0.0031
+     - 0.0166
+     - extracted
+     - fad3660
+   * - settling (``settle.err_mv``), 340 ns after a select, 258 to 282 mV step
      - at most 2 mV
-   * - Column level after trim
-     - 0 to 60 C, 1.7 to 1.9 V, 5 seeds
-     - 13.2 mV
-     - 
-     - 31.0 mV
+     - 0.83
+     - 0.97
+     - 0.56
+     - extracted
+     - CI ebf8aa0
+   * - dc_after_trim (``trim.dev_mv``), trimmed at tt, run at 0 and 60 C, 1.7 and 1.9 V, 5 seeds
      - at most 60 mV
-   * - Row-to-row gain sigma
-     - 10 seeds, tt
-     - 0.050 dB
-     - 
-     - 0.219 dB
+     - 31.0 (worst)
+     -
+     -
+     - extracted, mismatch
+     - CI ebf8aa0
+   * - gain_sigma (``gainspread.sigma_db``), 10 seeds
      - at most 0.5 dB
-   * - Analog power while scanning
-     - tt, OUT into 2 pF, IREF at VDD
-     - 
-     - 177.7 uW
-     - 
-     - 185 uW share
-   * - Power while scanning, with the sequencer
-     - tt; ``signoff sim`` of the power bench on commit f19f711, sequencer from its routed netlist
-     - 
-     - 210.8 uW
-     - 
+     - 0.219 (worst)
+     -
+     -
+     - extracted, mismatch
+     - CI ebf8aa0
+   * - power (``power.p_uw``), scanning, OUT into 2 pF, IREF at VDD
      - at most 260 uW
-   * - Scan, quiet slots' move 24 frames after +-1 mV steps
-     - with the sequencer, even or odd rows stepped; CI run of commit daf47d1
-     - 0.997% (tt, 16 rows pass)
-     - 0.997%
-     - 2.83% (ss_cold, 0 rows pass)
-     - under 1%, 16 rows (pending)
-   * - Servo phase margin
-     - window open
-     - 65.1 deg (ss_cold)
-     - 68.5 deg
-     - 71.6 deg (ff_hot)
+     - 210.8 (analog 177.7, sequencer 33.1)
+     -
+     -
+     - extracted; sequencer from its routed netlist
+     - f19f711
+   * - crosstalk_stretch (``crosstalk.isolation_db``), previous row's settling residual
+     - at least 40 dB (stretch)
+     - 53.2
+     - 49.5
+     - 59.8
+     - extracted
+     - bac0e76
+   * - scan (``scan.rows_ok``), 24 frames after +-1 mV steps on even or odd rows
+     - 16 rows
+     - 16 (worst move 0.997%)
+     - 0 (2.83%)
+     - 0 (2.81%)
+     - merged
+     - CI daf47d1; open, section 13
+   * - modes (``modes.passed``)
+     - 6
+     - 6
+     -
+     -
+     - extracted
+     - CI ebf8aa0
+   * - servo_stability (``servo_loop.pm_deg``), window open
      - at least 60 deg
-   * - Start-up lock
-     - supply ramp under reset
-     - 34.1 us (tt)
-     - 34.1 us
-     - 43.2 us (ss_cold)
+     - 68.5
+     - 65.1
+     - 71.6
+     - extracted
+     - CI ebf8aa0
+   * - startup (``startup.lock_us``), supply ramp under reset
      - at most 100 us
-   * - Pseudo-resistance R0
-     - calibration row and row 8
-     - 0.91 TOhm (ff_hot)
-     - 1.90 TOhm
-     - 3.80 TOhm (ss_cold)
+     - 34.1
+     - 43.2
+     - 35.4
+     - extracted
+     - CI ebf8aa0
+   * - startup_ready (``startup.ready_us``), through the 3.0 ms pass
+     - at most 4000 us
+     - 3050.5
+     - 3050.5
+     - 3050.5
+     - extracted
+     - CI ebf8aa0
+   * - model_gain (``model.gain_err_db``), model against gain.sp
+     - at most 0.5 dB
+     - 0.097
+     - 0.110
+     - 0.087
+     - model and extracted
+     - bac0e76
+   * - logic_failures, logic_cycles, logic_reset (``logic.*``)
+     - 0, at least 10,000, 0
+     - 0, 57,528, 0
+     -
+     -
+     - RTL in Icarus
+     - f19f711
+   * - flow_drc, flow_setup, flow_hold (``flow.*``), slow and fast with a 5% derate
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 0.298, 0.133
+     -
+     -
+     - routed sequencer
+     - f19f711
+   * - own row pseudo_r_cal, pseudo_r_row8 (``pseudo_r.*``), stop mode, gmin 1e-15 S
      - 0.3 to 10 TOhm
-   * - COL walk in a 100 ms stop
-     - ff_hot, 3 seeds, from a scan lock
-     - 1.79 mV
-     - 
-     - 3.31 mV
-     - at most 20 mV
-   * - Gain after a 100 ms stop
-     - ff_hot, 3 seeds
-     - 41.71 dB
-     - 
-     - 42.03 dB
+     - 1.90
+     - 3.80
+     - 0.91
+     - extracted
+     - CI ebf8aa0
+   * - own rows long_stop_col, long_stop_gain (``long_stop.*``), 100 ms stop, 3 seeds
+     - at most 20 mV, at least 40 dB
+     -
+     -
+     - 3.31, 41.71 (worst)
+     - extracted, mismatch
+     - CI ebf8aa0
+   * - own row trim_step (``model.trim_step_mv``), DAC step at COL
+     - 16 to 20 mV
+     - 18.8
+     - 19.5
+     - 17.7
+     - model from block simulations
+     - bac0e76
+   * - core_gain (``core_gain.gain_db``, ``signoff/column_core.toml``), core alone, electrode to COL
      - at least 40 dB
-   * - Core gain, electrode to COL
-     - drawn core alone, extracted
-     - 43.20 dB (ff_hot)
-     - 44.65 dB
-     - 45.84 dB (ss_cold)
-     - at least 40 dB
+     - 44.65
+     - 45.84
+     - 43.20
+     - extracted
+     - CI ebf8aa0
 
-The rows' offsets before trim were 68 to 97 mV sigma over five seeds, and 3.2 to 6.1 mV after
-it. Over 50 seeds (``make trim-seeds``, commit 0dcfeda) no row code ended at 0 or 31, and every
-row of five seeds at ff_hot read between 41.57 and 42.47 dB (``make gain-mismatch``, commit
-ebf8aa0). The main curves are in ``doc/plots`` (``response_tt.png``, the stop-mode response of
-row 8, and ``scan_tt.png``, OUT while scanning), drawn by ``doc/plots/make_plots.py`` from a
-sign-off run's waveforms. ``response_tt.png`` was drawn from the first cut's CI run and is not
-redrawn yet; ``scan_tt.png`` shows the slot reads of the scan bench's even run at tt (CI run of commit daf47d1).
+The rows' offsets before trim were 68 to 97 mV sigma over the five seeds, and 3.2 to 6.1 mV after
+it. Two longer runs outside CI are make targets whose results are recorded here: over 50 seeds
+(``make trim-seeds``, commit 0dcfeda) no row code ended at 0 or 31, and every row of five seeds at
+ff_hot read between 41.57 and 42.47 dB (``make gain-mismatch``, commit ebf8aa0).
 
-7. Crossings
+7.1 Scan
+--------
+
+The scan bench runs the whole column with its sequencer three times from one reset state (no
+step, even rows stepped, odd rows stepped) on the extracted core with its parallel fingers merged
+(108 devices in place of 742; over the first 124 us of the scan at tt the two netlists read every
+slot within 0.032 mV), at a solver tolerance tight enough that the floating gates are not moved
+by the solver. Each slot is compared 24 frames after the step. The quiet slots' move is near the
+1% limit and is made of the previous slot's settling residual, the drawn gate-to-gate coupling
+and the servo still settling after the relock (section 13).
+
+7.2 Curves
+----------
+
+The plots below are drawn by ``doc/plots/make_plots.py`` from the waveforms of sign-off runs.
+
+.. figure:: plots/response_tt.png
+
+   Figure 1. Stop-mode frequency response of row 8 at tt, IN8 to OUT, extracted core (lowcorner
+   bench, ``signoff sim`` on commit 79098a9).
+
+.. figure:: plots/noise_tt.png
+
+   Figure 2. Input-referred noise density of row 8 in stop mode at tt, electrode included,
+   extracted core (noise bench, ``signoff sim`` on commit 79098a9; 4.69 uVrms from 10 Hz to
+   10 kHz).
+
+.. figure:: plots/scan_tt.png
+
+   Figure 3. OUT at each slot's read while scanning at tt, even rows stepped at 125 us (scan
+   bench's even run, CI run of commit daf47d1, merged extracted core).
+
+
+8. Model
+========
+
+``ibara_column/model.py`` describes the stopped column by its equations. The gate sees the
+electrode source through Cin against the gate's own admittance, the selected row drives COL with
+its transconductance gm1, and COL's impedance is set by R_col, the legs, the cascode, the DAC, the
+servo input and the follower, with their capacitance. The follower's gain and pole carry COL to
+OUT. Every parameter comes from block simulations that the ``model`` bench runs at the corner on
+the extracted core and the other blocks' schematics, with gmin = 1e-15 S: the core is read as a
+two-port (COL current against gate and COL voltage under two drives), the other blocks through
+ammeters at COL, R_col from its own device in the core's netlist, the servo leg and the hold from
+a drive at HOLD, the OTA from HOLD's response with the window open, the DAC step from codes 16
+and 17, R0 from the gates against 1 fA, and V1's temperature coefficient from the bias mirror
+alone. The same bench runs ``benches/gain.sp`` and compares its stop-mode gain (the lower of the
+two gate states) with the model's.
+
+The table below gives the model against the transistors (``signoff sim ... model``, one corner a
+run, commit 386eb41). The stop-mode ``.ac`` of the same circuit equals the model to 0.001 dB, and
+gain.sp's settled state reads 0.09 to 0.11 dB below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Model gain (dB)
+     - 43.81
+     - 45.06
+     - 42.25
+     -
+   * - Transistor gain, gain.sp (dB)
+     - 43.72
+     - 44.94
+     - 42.16
+     -
+   * - Gain error (dB)
+     - 0.097
+     - 0.110
+     - 0.087
+     - at most 0.5
+   * - gm1 (mS), R_out (kOhm), C_col (fF)
+     - 0.93, 225, 247
+     - 1.01, 238, 253
+     - 0.85, 208, 240
+     -
+   * - Trim step at COL (mV)
+     - 18.8
+     - 19.5
+     - 17.7
+     - 16 to 20
+   * - Settling residual at 340 ns, two poles (%)
+     - 0.26
+     - 0.39
+     - 0.13
+     -
+
+The ``crosstalk`` bench runs ``benches/settle.sp`` and reads the part of the settling error that
+changes sign with the step as the previous row's share. At tt (commit 386eb41) it is 0.22% of a
+273 mV step, an isolation of 53.2 dB against the 40 dB stretch limit, beside the model's
+two-pole estimate of 0.26%. At ss_cold it is 0.33% of 282 mV, 49.5 dB (model 0.39%), and at ff_hot
+0.10% of 258 mV, 59.8 dB (model 0.13%).
+
+The model also estimates what ngspice cannot simulate. Each figure below is an estimate, printed
+by the ``model`` bench at the corner (tt, commit 386eb41).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - tt
+     - Basis
+   * - Input noise while scanning, 10 Hz to 10 kHz
+     - 8.2 uVrms
+     - stop-mode 4.7 uVrms, the calibration row's wideband noise through the servo (1.5 uVrms,
+       a correction of 0.22 a frame), the hold's kT/C through the loop (0.2 uVrms), and the
+       column's noise above the row's 75.3 kHz Nyquist frequency folded into the band (6.5 uVrms)
+   * - Gate behind V1 at 1 K a minute
+     - 0.81 mV
+     - V1 moves 2.0 mV/K, R0 = 1.9 TOhm on 12.7 pF; 170 mV at COL, common to every row
+   * - Row against the calibration row at 1 K a minute
+     - 17 mV for each 10% of R0 mismatch
+     - the servo removes only the common part
+   * - Supply change referred to the input at 1 kHz
+     - 1.0 uV/mV
+     - M1's source moves with VDD and its gate follows by 0.11
+
+The continuous-mode noise is 7.5, 8.2 and 9.1 uVrms at ss_cold, tt and ff_hot, under the 10 uVrms
+that the specification sets for the stop mode. It treats the calibration row's samples and the
+folded noise as white and leaves out the servo's removal of noise common to every row.
+
+``make recording`` runs the model bench at tt and scans a synthetic recording through all sixteen
+rows: local field potentials on rows 2, 5, 9 and 14, spikes on rows 3, 9 and 12, the electrode's
+thermal noise, the continuous-mode noise, and the previous slot's residual in every read. Its case
+is ``tests/cases/recording.json``, written with a fixed seed by ``tests/cases/make_recording.py``.
+
+.. figure:: plots/recording.png
+
+   Figure 4. A synthetic recording through the model at tt, input-referred (``make recording``,
+   parameters from the model run of commit 386eb41).
+
+
+9. Crossings
 ============
 
 Each block's shortest bench was run once, outside CI, at the crossings of process, supply,
@@ -497,8 +774,9 @@ The figures at each crossing are given below.
      - 42.4
      - at least 40
 
-8. Drawn core
-=============
+
+10. Drawn core
+==============
 
 The core is drawn by ``layout/column_core.tcl`` with Magic's device generators. The rows sit
 in a mirrored order (1 to 8, the calibration row, 9 to 16, then the same in reverse), so each
@@ -511,11 +789,21 @@ two rows' gate stubs and is caught by LVS.
 
 .. figure:: plots/column_core.png
 
-   Figure 1. The drawn column core (drawn by ``doc/plots/draw_core.py``).
+   Figure 5. The drawn column core (drawn by ``doc/plots/draw_core.py``).
 
 
-9. Sequencer implementation
-===========================
+11. Sequencer
+=============
+
+The sequencer's logic is checked by a self-checking cocotb bench on Icarus (``benches/logic``,
+the ``logic`` bench): every output at every clk edge against an independent Python reference,
+around a Python model of the column whose HOLD drives the limit detector's inputs. It runs
+through reset, a short pass written through the register port, register writes, cal requests,
+stops on several rows, a stop held through reset release, supply steps of 5 mV (no pass) and
++-30 mV (trip and relock), passes cut short, three failed passes and ``alarm``, and cal clearing
+it. It compared 57,528 cycles with no failure, and no output was unknown after reset (commit
+f19f711). The planted fault ``detector_armed_in_relock`` (the detector armed in relock too, which
+makes the passes loop) gives 12,987 failures.
 
 The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd
 (``make flow``, which runs ``flow/flow.py build`` with ``flow/config.mk`` and
@@ -640,25 +928,24 @@ are five delay buffers and two loads that delay the twelve free registers to mat
 trees behind the gates, and those registers take 5.9 uW (``doc/failures.rst``, note 27).
 
 
-10. Model
-=========
+12. Limit detector
+==================
 
-``ibara_column/model.py`` describes the stopped column by its equations. The gate sees the
-electrode source through Cin against the gate's own admittance, the selected row drives COL with
-its transconductance gm1, and COL's impedance is set by R_col, the legs, the cascode, the DAC, the
-servo input and the follower, with their capacitance. The follower's gain and pole carry COL to
-OUT. Every parameter comes from block simulations that the ``model`` bench runs at the corner on
-the extracted core and the other blocks' schematics, with gmin = 1e-15 S: the core is read as a
-two-port (COL current against gate and COL voltage under two drives), the other blocks through
-ammeters at COL, R_col from its own device in the core's netlist, the servo leg and the hold from
-a drive at HOLD, the OTA from HOLD's response with the window open, the DAC step from codes 16
-and 17, R0 from the gates against 1 fA, and V1's temperature coefficient from the bias mirror
-alone. The same bench runs ``benches/gain.sp`` and compares its stop-mode gain (the lower of the
-two gate states) with the model's.
+The limit detector (``xschem/limit_detector.sch``) compares HOLD with the two ends of the servo
+leg's authority. A replica of the fixed leg at VBN, three W 0.5 L 20 devices in series at the
+fixed leg's current density (about 0.17 uA), feeds a PMOS mirror into two diode stacks, whose
+gate levels are those at which the servo leg (W 9 L 8) would carry 1.2 and 0.15 of the fixed
+leg's current: about +-30% of the column's current, with the servo leg near 0.66 of the fixed leg
+when locked. Two five-transistor comparators (0.1 uA tails) compare HOLD with these levels, a
+common-source stage each gives a full swing with no idle current, and a latch each follows the
+comparator while the servo window is open and holds its decision while it is shut. The cell
+draws no current from HOLD but its gates'.
 
-The table below gives the model against the transistors (``signoff sim ... model``, one corner a
-run, commit 386eb41). The stop-mode ``.ac`` of the same circuit equals the model to 0.001 dB, and
-gain.sp's settled state reads 0.09 to 0.11 dB below it.
+The detector bench (``benches/blocks/detector.sp``) reads the thresholds on a copy with HOLD
+ramped by a source at 1 mV/us and the latch open, and the servo leg's current there on a
+replica; a second copy sees the kit's 10 pF hold capacitor charged at 1 mV/us with the window of
+continuous scan. The figures below are from ``signoff sim signoff/column.toml detector`` on
+commit bac0e76 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -667,78 +954,68 @@ gain.sp's settled state reads 0.09 to 0.11 dB below it.
      - tt
      - ss_cold
      - ff_hot
-     - Limit
-   * - Model gain (dB)
-     - 43.81
-     - 45.06
-     - 42.25
-     -
-   * - Transistor gain, gain.sp (dB)
-     - 43.72
-     - 44.94
-     - 42.16
-     -
-   * - Gain error (dB)
-     - 0.097
-     - 0.110
-     - 0.087
-     - at most 0.5
-   * - gm1 (mS), R_out (kOhm), C_col (fF)
-     - 0.93, 225, 247
-     - 1.01, 238, 253
-     - 0.85, 208, 240
-     -
-   * - Trim step at COL (mV)
-     - 18.8
-     - 19.5
-     - 17.7
-     - 16 to 20
-   * - Settling residual at 340 ns, two poles (%)
-     - 0.26
-     - 0.39
-     - 0.13
-     -
+   * - High threshold on HOLD (V)
+     - 1.050
+     - 1.041
+     - 1.069
+   * - Servo leg at the high threshold, of the fixed leg (design 1.2)
+     - 1.157
+     - 1.121
+     - 1.205
+   * - Low threshold on HOLD (V)
+     - 0.714
+     - 0.731
+     - 0.694
+   * - Servo leg at the low threshold, of the fixed leg (design 0.15)
+     - 0.161
+     - 0.151
+     - 0.168
+   * - Supply current, HOLD between the thresholds (uA)
+     - 0.60
+     - 0.52
+     - 0.72
+   * - Latest turn-over after the window opens (ns; the window is 49 ns)
+     - 4.6
+     - 2.8
+     - 6.6
+   * - Step on HOLD where the high comparator turns over (uV)
+     - 11
+     - 0
+     - 7
 
-The ``crosstalk`` bench runs ``benches/settle.sp`` and reads the part of the settling error that
-changes sign with the step as the previous row's share. At tt (commit 386eb41) it is 0.22% of a
-273 mV step, an isolation of 53.2 dB against the 40 dB stretch limit, beside the model's
-two-pole estimate of 0.26%. At ss_cold it is 0.33% of 282 mV, 49.5 dB (model 0.39%), and at ff_hot
-0.10% of 258 mV, 59.8 dB (model 0.13%).
+The supply current is within the detector's 1 uA budget, and the outputs change only while the
+window is open. The cell is not yet wired into the column (section 5), and the own row
+``supply_step`` (a 30 mV supply step trips the detector and the column relocks; a 5 mV step
+starts no pass) is not written yet (section 13). Its design failures are note 29 of
+``doc/failures.rst``.
 
-The model also estimates what ngspice cannot simulate. Each figure below is an estimate, printed
-by the ``model`` bench at the corner (tt, commit 386eb41).
+
+13. Open items
+==============
+
+The items below are open. They are the rows of ``signoff/pending``, which CI prints; nothing else
+is skipped.
 
 .. list-table::
    :header-rows: 1
 
-   * - Estimate
-     - tt
-     - Basis
-   * - Input noise while scanning, 10 Hz to 10 kHz
-     - 8.2 uVrms
-     - stop-mode 4.7 uVrms, the calibration row's wideband noise through the servo (1.5 uVrms,
-       a correction of 0.22 a frame), the hold's kT/C through the loop (0.2 uVrms), and the
-       column's noise above the row's 75.3 kHz Nyquist frequency folded into the band (6.5 uVrms)
-   * - Gate behind V1 at 1 K a minute
-     - 0.81 mV
-     - V1 moves 2.0 mV/K, R0 = 1.9 TOhm on 12.7 pF; 170 mV at COL, common to every row
-   * - Row against the calibration row at 1 K a minute
-     - 17 mV for each 10% of R0 mismatch
-     - the servo removes only the common part
-   * - Supply change referred to the input at 1 kHz
-     - 1.0 uV/mV
-     - M1's source moves with VDD and its gate follows by 0.11
+   * - Item
+     - State and reason
+   * - scan
+     - Three attempts recorded (``doc/failures.rst``, notes 24 to 26). rows_ok reads 16 at tt
+       (worst quiet-slot move 0.997%) and 0 at ss_cold and ff_hot (2.83% and 2.81%), CI run of
+       commit daf47d1. Less the run without a step the moves are 0.97 to 1.02%; the rest is the
+       servo still settling after the bench's short relock (3.2 to 3.5 mV over the 25 frames at
+       ss_cold and ff_hot). The parts left (the previous slot's settling residual, about 0.4% of
+       a falling step; the drawn gate-to-gate coupling, 0.1%, row 1 0.34%; the relock) each need a
+       design change.
+   * - supply_step
+     - The sequencer's automatic pass, retry limit and ``alarm`` are built and checked in the
+       logic bench, and the limit detector cell in its block bench, but the detector is not wired
+       into the column's netlist and the own row is not written, so a supply step is not yet
+       caught on the transistors.
 
-The continuous-mode noise is 7.5, 8.2 and 9.1 uVrms at ss_cold, tt and ff_hot, under the 10 uVrms
-that the specification sets for the stop mode. It treats the calibration row's samples and the
-folded noise as white and leaves out the servo's removal of noise common to every row.
-
-``make recording`` runs the model bench at tt and scans a synthetic recording through all sixteen
-rows: local field potentials on rows 2, 5, 9 and 14, spikes on rows 3, 9 and 12, the electrode's
-thermal noise, the continuous-mode noise, and the previous slot's residual in every read. Its case
-is ``tests/cases/recording.json``, written with a fixed seed by ``tests/cases/make_recording.py``.
-
-.. figure:: plots/recording.png
-
-   Figure 2. A synthetic recording through the model at tt, input-referred (``make recording``,
-   parameters from the model run of commit 386eb41).
+CI takes longer than the specification's aim of 30 minutes on 8 cores: the landing CI run of
+commit 9c49c04 took 71 minutes. Each of the nine scan runs (300 us of the whole column with its
+sequencer at a tolerance tight enough for the floating gates) takes 38 to 40 minutes alone and
+about 65 minutes beside the other benches, and the row needs all three corners.

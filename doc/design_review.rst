@@ -130,8 +130,9 @@ this first cut.
        servo's authority while ``valid`` stays high. The DC bench starts each supply from
        its own operating point and cannot show it.
      - open
-     - Pending. The bench must move VDD during the scan, and the sequencer must leave
-       ``valid`` and start a pass when the servo reaches its limit.
+     - Pending. The sequencer now leaves ``valid`` and starts a pass when the detector finds
+       HOLD at a limit for four windows (logic bench), and the detector cell is built (detector
+       bench); the column bench that moves VDD during the scan is not written yet.
    * - S2
      - No configuration checks the drawn core, so DRC, LVS and extraction gate nothing.
      - not built yet
@@ -214,8 +215,9 @@ section 6 of the datasheet and in the README's results table, which name their r
        after calibration.
      - row at risk in operation
      - Slow drifts are followed by the gates now that R0 is defined. A supply step needs the
-       limit detector, which is not built yet.
-     - pending as ``supply_step``
+       limit detector: the cell and the sequencer's automatic pass are built, but the cell is
+       not wired into the column yet.
+     - ``detector`` block bench, ``logic`` bench; pending as ``supply_step``
    * - P1
      - The select step of 3.5 mV on a floating gate walks a stopped row.
      - fails in operation
@@ -229,8 +231,13 @@ section 6 of the datasheet and in the README's results table, which name their r
    * - P3
      - A limit detector on COL trips on small supply steps and in every relock.
      - fails in operation
-     - The detector is to watch HOLD. It is not built yet.
-     - pending as ``supply_step``
+     - The detector watches HOLD against replicas of the servo leg at the ends of its authority
+       (``xschem/limit_detector.sch``), is armed only in continuous scan with ``valid`` high,
+       and after three failed automatic passes the sequencer raises ``alarm``. The cell is not
+       wired into the column's netlist yet.
+     - ``detector`` block bench (thresholds at 1.12 to 1.21 and 0.15 to 0.17 of the fixed
+       leg, commit bac0e76); ``logic`` bench and its planted fault ``detector_armed_in_relock``;
+       pending as ``supply_step``
    * - P4
      - Row 16's residual in the servo window reaches every row.
      - row at risk, wrong figure

@@ -32,7 +32,8 @@ benches at gmin = 1e-15 S on commit fad3660 (the CI run used 1e-16 S, at which t
 operating point at ss_cold needed ngspice's transient fallback and noise read 84.9 uVrms there).
 column_core is simulated from its Magic extraction and the other blocks from their schematics,
 with junction areas on every device. The model rows come from the model bench's block simulations and are marked so. Mismatch rows use
-signoff's fixed seeds.
+signoff's fixed seeds. The datasheet (`doc/datasheet.rst`, section 7) gives the same rows with
+the figure that the sign-off command judges and the run of each.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -42,7 +43,7 @@ signoff's fixed seeds.
 | settling 340 ns after a select, 258 to 282 mV step (mV) | <= 2 | 0.83 | 0.97 | 0.56 | met, extracted core |
 | column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 31.0 worst | | | met |
 | row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.219 worst | | | met |
-| power while scanning (uW) | <= 260 | 210.8 (analog 177.7, sequencer 33.1) | | | met; sequencer within its 40 uW share with its registers clock-gated (`signoff sim` of the power bench on commit f19f711, datasheet, section 9) |
+| power while scanning (uW) | <= 260 | 210.8 (analog 177.7, sequencer 33.1) | | | met; sequencer within its 40 uW share with its registers clock-gated (`signoff sim` of the power bench on commit f19f711, datasheet, section 11) |
 | scan: rows passing, compared 24 frames after each step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.997) | 0 (2.83) | 0 (2.81) | pending, three attempts; CI run of commit daf47d1, extracted core with its fingers merged |
 | modes: checks passed | 6 | 6 | | | met |
 | servo phase margin (deg) | >= 60 | 68.5 | 65.1 | 71.6 | met |
@@ -51,11 +52,12 @@ signoff's fixed seeds.
 | own row `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met |
 | own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.31 worst, 41.71 worst | met |
 | core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.65 | 45.84 | 43.20 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
-| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.298, 0.527 | fast 0, 3.263, 0.133 | met; `signoff sim` of the flow bench on commit f19f711 (datasheet, section 9) |
-| model gain error against gain.sp (dB) | <= 0.5 | 0.097 | 0.110 | 0.087 | met, model from block simulations; `signoff sim` runs of commit 386eb41 |
-| own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.7 | met; `signoff sim` runs of commit 386eb41 |
-| crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | 49.5 | 59.8 | met; `signoff sim` runs of commit 386eb41 |
-| logic bench: failures, compared cycles, outputs unknown after reset | 0, >= 10000, 0 | 0, 57528, 0 | | | met; `signoff sim` of the logic bench on commit 6979b2f |
+| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.298, 0.527 | fast 0, 3.263, 0.133 | met; `signoff sim` of the flow bench on commit f19f711 (datasheet, section 11) |
+| model gain error against gain.sp (dB) | <= 0.5 | 0.097 | 0.110 | 0.087 | met, model from block simulations; `signoff sim` runs of commit bac0e76 |
+| own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.7 | met; `signoff sim` runs of commit bac0e76 |
+| crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | 49.5 | 59.8 | met, extracted core; `signoff sim` runs of commit bac0e76 |
+| logic bench: failures, compared cycles, outputs unknown after reset | 0, >= 10000, 0 | 0, 57528, 0 | | | met; `signoff sim` of the logic bench on commit f19f711 |
+| limit detector alone: thresholds as the servo leg's current, of the fixed leg (design 1.2 and 0.15); supply current (uA) | budget < 1 uA | 1.157, 0.161; 0.60 | 1.121, 0.151; 0.52 | 1.205, 0.168; 0.72 | block bench, schematic, `signoff sim` of commit bac0e76; not yet wired into the column, `supply_step` pending |
 
 Before trim the rows' offsets from the calibration row were 68 to 97 mV sigma over the five seeds,
 and after trim 3.2 to 6.1 mV (the trim bench's own `spread_before_mv` and `spread_after_mv`).
@@ -64,7 +66,7 @@ The drawn core passes DRC in KLayout's and Magic's rules and LVS, and is 214,000
 Runs outside CI, each recorded with its commit: `make trim-seeds` (commit 0dcfeda) left no row
 code at 0 or 31 in 50 seeds, with the spread after trim 3.2 to 7.6 mV sigma; `make gain-mismatch`
 (commit ebf8aa0) read every row of five seeds at ff_hot between 41.57 and 42.47 dB; `make
-crossings` (commit 0dcfeda) met every budget at the six crossings (datasheet, section 7).
+crossings` (commit 0dcfeda) met every budget at the six crossings (datasheet, section 9).
 
 ## Tools
 
@@ -73,7 +75,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 failing item stands in `signoff/pending`, with its reason. The project also uses ngspice 45 with
 XSPICE `d_cosim`, xschem, Icarus Verilog, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts
 under `$FLOW_HOME`, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`, as installed on
-the machine, and Python 3 with numpy and pytest from PyPI (matplotlib
+the machine, and Python 3 with numpy, pytest and cocotb 2.1.0 from PyPI (matplotlib
 for the plots).
 
 ## Commands
@@ -91,26 +93,23 @@ for the plots).
 | `make recording` | Runs the model bench at tt and scans the synthetic recording of `tests/cases/recording.json` through all sixteen rows, drawing `doc/plots/recording.png`. |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
-`.ci/run` installs what the tests use and calls `make test`. The clean-clone run of commit
-daf47d1 (empty HOME, `CI=true bash .ci/run`, 2026-12-23) took 94 min 45 s on this 8-core
-machine, three times the 30 minutes aimed at, and ended SIGNOFF FAIL: column_core passed, and in
-column the modes bench did not finish within 30 minutes beside the nine scan runs (each 64 to 71
-minutes at reltol 3e-5), while every other row read as before. The modes bench now has 60
-minutes and the scan runs start at a lower priority; the whole run was not repeated on the
-commits after daf47d1. The last clean-clone run that ended with exit 0 was that of commit
-f07c9fa (47 min 7 s). On a 2-core machine it will take far longer.
+`.ci/run` installs what the tests use and calls `make test`. The landing CI run of commit 9c49c04
+(2026-12-24) passed in 71 min 22 s on this 8-core machine, more than twice the 30 minutes aimed
+at: the nine scan runs (each 38 to 40 minutes alone at reltol 3e-5, 64 to 71 minutes beside the
+other benches in the clean-clone run of commit daf47d1) set its length. On a 2-core machine it
+will take far longer.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: column_core, row_driver, trim_dac, pr_bias, bias_mirror, servo, out_buffer |
+| `xschem/` | Leaf cells: column_core, row_driver, trim_dac, pr_bias, bias_mirror, servo, out_buffer, limit_detector |
 | `layout/` | `column_core.tcl`, the Magic script that draws the core with the kit's device generators |
 | `crossings/` | `crossings.toml`, the crossings and the 50-seed trim run, outside CI |
 | `spice/` | `column_analog.spice` (every analog block), `column.spice` (with the sequencer), `sequencer.spice` (d_cosim bridge) |
 | `rtl/` | `sequencer.sv`, its clock gate `clock_gate.sv` and its d_cosim wrapper |
 | `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `constraint.sdc`, `flow.py` (build, and the flow bench's routing and timing check), OpenSTA and OpenROAD scripts, and `scan_activity_tb.sv`, the scan activity for its power |
-| `benches/` | ngspice decks of every row, block benches in `blocks/` |
+| `benches/` | ngspice decks of every row, block benches in `blocks/`, the cocotb logic bench in `logic/` |
 | `ibara_column/` | column model (`model.py`), crosstalk bench, synthetic recording, production trim, waveform measurements, scan waveforms, gain spread, long stop, the flow's reports and the sequencer's power (`sta.py`, `seqpower.py`), the scan bench (`scanrun.py`) and the merge of the extracted core's parallel fingers (`merge_parallel.py`) |
 | `signoff/` | `column.toml` and `column_core.toml`, their locked limits files, `pending` |
 | `tests/` | pytest, the sequencer testbench, planted faults |
