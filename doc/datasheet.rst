@@ -141,7 +141,8 @@ The macro has the ports listed below.
      - mode requests, synchronised inside
    * - stop_row[4:0]
      - input
-     - slot held in stop mode, 0 is the calibration row, values above 16 hold row 16
+     - slot held in stop mode, 0 is the calibration row, values above 16 hold row 16; not
+       synchronised inside, so hold it still from before a stop request until the stop ends
    * - cfg_we, cfg_addr[4:0], cfg_data[7:0]
      - input
      - register write on the rising clk edge
@@ -256,10 +257,12 @@ the next trip starts no pass: ``alarm`` rises and the scan goes on with ``valid`
 stays high until reset or a cal request, which also clears the count of passes. A stop and the
 pass on its exit leave ``alarm`` and the count as they are.
 
-In the analog netlist of this release the detector cell is not yet wired to the sequencer: its
+In the analog netlist of this release the detector cell is not wired to the sequencer: its
 inputs ``lim_hi`` and ``lim_lo`` are held low in the ``d_cosim`` wrapper, so the transistor-level
 benches never start an automatic pass. The automatic pass, the retry limit and ``alarm`` are
 checked in the logic bench (section 11), and the detector alone in its block bench (section 12).
+A trial with the detector wired in found that a supply step does not bring HOLD to its limits in
+time (section 12), so the wiring is not part of this release.
 
 
 6. Production trim
@@ -581,8 +584,9 @@ by the ``model`` bench at the corner (tt, commit 386eb41).
      - 17 mV for each 10% of R0 mismatch
      - the servo removes only the common part
    * - Supply change referred to the input at 1 kHz
-     - 1.0 uV/mV
-     - M1's source moves with VDD and its gate follows by 0.11
+     - 1.01 mV/mV (the model prints 1013 uV/mV)
+     - M1's source moves with VDD and its gate follows by 0.11, so the row rejects none of a
+       supply change: at the column's gain a 5 mV step is about 0.65 V at COL (section 12)
 
 The continuous-mode noise is 7.5, 8.2 and 9.1 uVrms at ss_cold, tt and ff_hot, under the 10 uVrms
 that the specification sets for the stop mode. It treats the calibration row's samples and the
@@ -984,10 +988,21 @@ commit bac0e76 (schematic).
      - 7
 
 The supply current is within the detector's 1 uA budget, and the outputs change only while the
-window is open. The cell is not yet wired into the column (section 5), and the own row
-``supply_step`` (a 30 mV supply step trips the detector and the column relocks; a 5 mV step
-starts no pass) is not written yet (section 13). Its design failures are note 29 of
-``doc/failures.rst``.
+window is open. Its design failures are note 29 of ``doc/failures.rst``.
+
+A trial wired the detector into the column (``LIMHI`` and ``LIMLO`` into the sequencer through the
+``d_cosim`` bridge) and ran the column at tt from the reset state through a 25 us pass, the
+release and the relock, then stepped VDD by 30 mV or 5 mV at 120 us (``signoff sim`` of two new
+decks on a working tree that was not merged; note 30 of ``doc/failures.rst``). The detector never
+reached a limit in the locked scan or in the relock, as intended, and the 5 mV step started no
+pass. But the 30 mV step started none either: COL went to 1.74 V within a frame and stayed there
+for the 210 us that followed, and no window closed with HOLD at a limit. The servo can move HOLD
+only by its OTA's tail current for 49 ns a frame onto 10 pF, about a microvolt a frame once COL
+has left the OTA's linear range, and HOLD's limits lie 130 to 200 mV from its lock. The 5 mV step
+put COL at 1.56 V, recovering by about 2.5 mV a frame (some 1.6 ms in all). The row has no
+supply rejection (section 8), so any supply step over about 1 mV takes the column out of its
+range for milliseconds, which a detector on HOLD cannot see in time. The own row ``supply_step``
+is therefore not in this release (section 13).
 
 
 13. Open items
@@ -1011,9 +1026,26 @@ is skipped.
        design change.
    * - supply_step
      - The sequencer's automatic pass, retry limit and ``alarm`` are built and checked in the
-       logic bench, and the limit detector cell in its block bench, but the detector is not wired
-       into the column's netlist and the own row is not written, so a supply step is not yet
-       caught on the transistors.
+       logic bench, and the limit detector cell in its block bench. A trial with the detector
+       wired in (section 12) found that a 30 mV step does not trip it: the servo is slew-limited
+       to about a microvolt a frame at HOLD once COL leaves the OTA's linear range, while a 5 mV
+       step already puts COL 0.65 V high for about 1.6 ms, because the row has no supply
+       rejection. Catching the step in time needs either a detector on COL's own level, which
+       would also start a pass on a 5 mV step, against the requirement that it must not, or
+       supply rejection at M1's source. The wiring and the own row are not in this release.
+   * - gain bench's gmin
+     - The gain bench runs at ngspice's default gmin (1e-12 S across every junction) beside R0
+       of 0.9 to 3.8 TOhm. A trial at 1e-15 S, with the detector wired in, read 43.75, 44.97
+       and 42.19 dB at tt, ss_cold and ff_hot (0.03 dB above the CI figures); it is not in this
+       release.
+   * - column time constant
+     - The model reads tau_col at 55.7 ns at tt and 60.1 ns at ss_cold (commit bac0e76), over
+       the plan's 40 ns at tt and 56 ns at ss_cold. The settling row is met (0.97 mV at
+       ss_cold), so no row misses by it.
+   * - stop_row
+     - ``stop_row`` enters the sequencer without a synchroniser (``cal`` and ``stop`` have
+       one), so it must be held still from before a stop request until the stop ends. The flow
+       times it as a synchronous input.
 
 CI takes longer than the specification's aim of 30 minutes on 8 cores: the landing CI run of
 commit 9c49c04 took 71 minutes. Each of the nine scan runs (300 us of the whole column with its

@@ -132,7 +132,10 @@ this first cut.
      - open
      - Pending. The sequencer now leaves ``valid`` and starts a pass when the detector finds
        HOLD at a limit for four windows (logic bench), and the detector cell is built (detector
-       bench); the column bench that moves VDD during the scan is not written yet.
+       bench). A trial with the detector wired in found that a 30 mV step does not bring HOLD to
+       a limit: the servo is slew-limited once COL leaves the OTA's linear range, and the row
+       has no supply rejection, so a 5 mV step already holds COL 0.65 V high for about 1.6 ms
+       (``doc/failures.rst``, note 30).
    * - S2
      - No configuration checks the drawn core, so DRC, LVS and extraction gate nothing.
      - not built yet

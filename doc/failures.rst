@@ -378,3 +378,30 @@ two runs instead (the low diode three fingers wide at 0.4 of the reference curre
 at 1.8), which gives 0.15 to 0.17 and 1.12 to 1.20 over the three corners. The first bench also
 swept HOLD with ``.dc`` at 0.2 mV steps and needed gmin stepping at every point (15 minutes at
 tt); it now ramps HOLD in one transient, which takes under a minute.
+
+30. Supply step not seen by the detector on HOLD
+================================================
+
+A trial wired the limit detector into the column (``LIMHI`` and ``LIMLO`` to the sequencer's
+``lim_hi`` and ``lim_lo`` through the ``d_cosim`` bridge, ``alarm`` out) and ran the whole column
+at tt from the reset state: a 25 us pass, the release and the relock, the scan with ``valid``
+high from 111.7 us, and a VDD step at 120 us, 30 mV in one run and 5 mV in the other (two new
+decks on a working tree that was not merged, each about 55 CPU-minutes beside a CI run). In
+both, the detector never found HOLD at a limit in the locked scan or in the relock, and the 5 mV
+step started no pass, as intended. The 30 mV step started none either, so the column did not
+recover: COL went to 1.74 V within a frame and was still at 1.741 V 180 us later.
+
+Cause: once COL leaves the servo OTA's linear range, the OTA gives its tail current and no more,
+for 49 ns a frame, onto the 10 pF hold capacitor, which moves HOLD by about a microvolt a frame,
+while the detector's limits lie 130 to 200 mV from HOLD's lock. And the row has no supply
+rejection (the model reads 1.01 mV/mV at the input, because M1's source moves with VDD and its
+gate follows by 0.11), so at the column's gain a 5 mV step already put COL at 1.56 V, from which it
+came back by about 2.5 mV a frame (some 1.6 ms). The plan's premise, that the servo clears small
+supply steps by itself in a few hundred microseconds and only steps beyond its authority need a
+pass, holds only for steps under about a millivolt.
+
+Not fixed. A detector on COL's own level (COL beyond a few hundred millivolts for four windows)
+would catch the step, but would also start a pass on a 5 mV step, which the requirement forbids;
+supply rejection at M1's source (a regulated row supply) would remove the cause. Either is a
+decision about the requirement or a new block. The wiring and the decks are not in this release,
+and ``supply_step`` stays open in ``signoff/pending``.
