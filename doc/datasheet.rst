@@ -303,11 +303,10 @@ of the figure and the run that made it. "Extracted" means that column_core was s
 its Magic extraction and the other blocks from their schematics, with junction areas on every
 device; "merged" is the same extraction with its parallel fingers merged into one device each
 (section 7.1); "model" is the Python model of section 8 with its parameters from block
-simulations at the corner. Mismatch rows use the sign-off command's fixed seeds. The runs are
-the CI run of commit ebf8aa0 (clean clone, ``CI=true bash .ci/run``, 2026-12-23), the CI run of
-commit daf47d1 (clean clone, 2026-12-23), and ``signoff sim`` runs of single benches on the
-commits named. Noise and the low corner are from ``signoff sim`` runs at gmin = 1e-15 S on commit
-fad3660; the noise bench at tt gave the same 4.69 uVrms on commit 79098a9.
+simulations at the corner. Mismatch rows use the sign-off command's fixed seeds. Every figure
+in the table comes from the CI run of commit d4ecb35 (clean clone, empty HOME,
+``CI=true bash .ci/run``, 2026-12-24, exit 0; column SIGNOFF OPEN with the scan row alone open,
+column_core SIGNOFF PASS, the three planted faults of ``column.toml`` and the layout fault caught).
 
 .. list-table::
    :header-rows: 1
@@ -325,140 +324,140 @@ fad3660; the noise bench at tt gave the same 4.69 uVrms on commit 79098a9.
      - 44.94
      - 42.16
      - extracted
-     - CI ebf8aa0
+     - CI d4ecb35
    * - noise (``noise.vn_uvrms``), input-referred, 10 Hz to 10 kHz, ``.noise``
      - at most 10 uVrms (stretch 6)
      - 4.69
      - 4.40
      - 5.02
      - extracted
-     - fad3660
+     - CI d4ecb35
    * - low_corner (``lowcorner.fl_hz``)
      - at most 2 Hz
      - 0.0071
      - 0.0031
      - 0.0166
      - extracted
-     - fad3660
+     - CI d4ecb35
    * - settling (``settle.err_mv``), 340 ns after a select, 258 to 282 mV step
      - at most 2 mV
      - 0.83
      - 0.97
      - 0.56
      - extracted
-     - CI ebf8aa0
+     - CI d4ecb35
    * - dc_after_trim (``trim.dev_mv``), trimmed at tt, run at 0 and 60 C, 1.7 and 1.9 V, 5 seeds
      - at most 60 mV
      - 31.0 (worst)
      -
      -
      - extracted, mismatch
-     - CI ebf8aa0
+     - CI d4ecb35
    * - gain_sigma (``gainspread.sigma_db``), 10 seeds
      - at most 0.5 dB
      - 0.219 (worst)
      -
      -
      - extracted, mismatch
-     - CI ebf8aa0
+     - CI d4ecb35
    * - power (``power.p_uw``), scanning, OUT into 2 pF, IREF at VDD
      - at most 260 uW
      - 210.8 (analog 177.7, sequencer 33.1)
      -
      -
      - extracted; sequencer from its routed netlist
-     - f19f711
+     - CI d4ecb35
    * - crosstalk_stretch (``crosstalk.isolation_db``), previous row's settling residual
      - at least 40 dB (stretch)
      - 53.2
      - 49.5
      - 59.8
      - extracted
-     - bac0e76
+     - CI d4ecb35
    * - scan (``scan.rows_ok``), 24 frames after +-1 mV steps on even or odd rows
      - 16 rows
      - 16 (worst move 0.997%)
      - 0 (2.83%)
      - 0 (2.81%)
      - merged
-     - CI daf47d1; open, section 13
+     - CI d4ecb35; open, section 13
    * - modes (``modes.passed``)
      - 6
      - 6
      -
      -
      - extracted
-     - CI ebf8aa0
+     - CI d4ecb35
    * - servo_stability (``servo_loop.pm_deg``), window open
      - at least 60 deg
      - 68.5
      - 65.1
      - 71.6
      - extracted
-     - CI ebf8aa0
+     - CI d4ecb35
    * - startup (``startup.lock_us``), supply ramp under reset
      - at most 100 us
      - 34.1
      - 43.2
      - 35.4
      - extracted
-     - CI ebf8aa0
+     - CI d4ecb35
    * - startup_ready (``startup.ready_us``), through the 3.0 ms pass
      - at most 4000 us
      - 3050.5
      - 3050.5
      - 3050.5
      - extracted
-     - CI ebf8aa0
+     - CI d4ecb35
    * - model_gain (``model.gain_err_db``), model against gain.sp
      - at most 0.5 dB
      - 0.097
      - 0.110
      - 0.087
      - model and extracted
-     - bac0e76
+     - CI d4ecb35
    * - logic_failures, logic_cycles, logic_reset (``logic.*``)
      - 0, at least 10,000, 0
      - 0, 57,528, 0
      -
      -
      - RTL in Icarus
-     - f19f711
+     - CI d4ecb35
    * - flow_drc, flow_setup, flow_hold (``flow.*``), slow and fast with a 5% derate
      - 0, at least 0 ns, at least 0 ns
      - 0, 0.298, 0.133
      -
      -
      - routed sequencer
-     - f19f711
+     - CI d4ecb35
    * - own row pseudo_r_cal, pseudo_r_row8 (``pseudo_r.*``), stop mode, gmin 1e-15 S
      - 0.3 to 10 TOhm
      - 1.90
      - 3.80
      - 0.91
      - extracted
-     - CI ebf8aa0
+     - CI d4ecb35
    * - own rows long_stop_col, long_stop_gain (``long_stop.*``), 100 ms stop, 3 seeds
      - at most 20 mV, at least 40 dB
      -
      -
      - 3.31, 41.71 (worst)
      - extracted, mismatch
-     - CI ebf8aa0
+     - CI d4ecb35
    * - own row trim_step (``model.trim_step_mv``), DAC step at COL
      - 16 to 20 mV
      - 18.8
      - 19.5
      - 17.7
      - model from block simulations
-     - bac0e76
+     - CI d4ecb35
    * - core_gain (``core_gain.gain_db``, ``signoff/column_core.toml``), core alone, electrode to COL
      - at least 40 dB
      - 44.65
      - 45.84
      - 43.20
      - extracted
-     - CI ebf8aa0
+     - CI d4ecb35
 
 The rows' offsets before trim were 68 to 97 mV sigma over the five seeds, and 3.2 to 6.1 mV after
 it. Two longer runs outside CI are make targets whose results are recorded here: over 50 seeds
@@ -495,7 +494,8 @@ The plots below are drawn by ``doc/plots/make_plots.py`` from the waveforms of s
 .. figure:: plots/scan_tt.png
 
    Figure 3. OUT at each slot's read while scanning at tt, even rows stepped at 125 us (scan
-   bench's even run, CI run of commit daf47d1, merged extracted core).
+   bench's even run, CI run of commit daf47d1, merged extracted core; the CI run of commit
+   d4ecb35 read the same worst move, 0.997%).
 
 
 8. Model
@@ -1018,8 +1018,8 @@ is skipped.
      - State and reason
    * - scan
      - Three attempts recorded (``doc/failures.rst``, notes 24 to 26). rows_ok reads 16 at tt
-       (worst quiet-slot move 0.997%) and 0 at ss_cold and ff_hot (2.83% and 2.81%), CI run of
-       commit daf47d1. Less the run without a step the moves are 0.97 to 1.02%; the rest is the
+       (worst quiet-slot move 0.997%) and 0 at ss_cold and ff_hot (2.83% and 2.81%), CI runs of
+       commits daf47d1 and d4ecb35. Less the run without a step the moves are 0.97 to 1.02%; the rest is the
        servo still settling after the bench's short relock (3.2 to 3.5 mV over the 25 frames at
        ss_cold and ff_hot). The parts left (the previous slot's settling residual, about 0.4% of
        a falling step; the drawn gate-to-gate coupling, 0.1%, row 1 0.34%; the relock) each need a
@@ -1048,6 +1048,7 @@ is skipped.
        times it as a synchronous input.
 
 CI takes longer than the specification's aim of 30 minutes on 8 cores: the landing CI run of
-commit 9c49c04 took 71 minutes. Each of the nine scan runs (300 us of the whole column with its
+commit 9c49c04 took 71 minutes, and the clean-clone run of commit d4ecb35 107 minutes with other
+simulations beside it. Each of the nine scan runs (300 us of the whole column with its
 sequencer at a tolerance tight enough for the floating gates) takes 38 to 40 minutes alone and
 about 65 minutes beside the other benches, and the row needs all three corners.

@@ -26,14 +26,14 @@ row, and a native follower drives 2 pF. A SystemVerilog sequencer scans seventee
 
 ## Results
 
-The figures below come from the CI run of commit ebf8aa0 (clean clone, `CI=true bash .ci/run`,
-2026-12-23), except noise and the low corner, which come from `signoff sim` runs of the same
-benches at gmin = 1e-15 S on commit fad3660 (the CI run used 1e-16 S, at which the stop-mode
-operating point at ss_cold needed ngspice's transient fallback and noise read 84.9 uVrms there).
-column_core is simulated from its Magic extraction and the other blocks from their schematics,
-with junction areas on every device. The model rows come from the model bench's block simulations and are marked so. Mismatch rows use
-signoff's fixed seeds. The datasheet (`doc/datasheet.rst`, section 7) gives the same rows with
-the figure that the sign-off command judges and the run of each.
+The figures below come from the CI run of commit d4ecb35 (clean clone, empty HOME,
+`CI=true bash .ci/run`, 2026-12-24, exit 0): column_core SIGNOFF PASS, and column SIGNOFF OPEN
+with the scan row alone open and its three planted faults caught. column_core is simulated from
+its Magic extraction and the other blocks from their schematics, with junction areas on every
+device; the scan uses the same extraction with its parallel fingers merged. The model rows come
+from the model bench's block simulations and are marked so. Mismatch rows use signoff's fixed
+seeds. The datasheet (`doc/datasheet.rst`, section 7) gives the same rows with the figure that
+the sign-off command judges.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -43,8 +43,8 @@ the figure that the sign-off command judges and the run of each.
 | settling 340 ns after a select, 258 to 282 mV step (mV) | <= 2 | 0.83 | 0.97 | 0.56 | met, extracted core |
 | column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 31.0 worst | | | met |
 | row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.219 worst | | | met |
-| power while scanning (uW) | <= 260 | 210.8 (analog 177.7, sequencer 33.1) | | | met; sequencer within its 40 uW share with its registers clock-gated (`signoff sim` of the power bench on commit f19f711, datasheet, section 11) |
-| scan: rows passing, compared 24 frames after each step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.997) | 0 (2.83) | 0 (2.81) | pending, three attempts; CI run of commit daf47d1, extracted core with its fingers merged |
+| power while scanning (uW) | <= 260 | 210.8 (analog 177.7, sequencer 33.1) | | | met; sequencer within its 40 uW share with its registers clock-gated (datasheet, section 11) |
+| scan: rows passing, compared 24 frames after each step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.997) | 0 (2.83) | 0 (2.81) | pending, three attempts; extracted core with its fingers merged |
 | modes: checks passed | 6 | 6 | | | met |
 | servo phase margin (deg) | >= 60 | 68.5 | 65.1 | 71.6 | met |
 | start-up lock (us) | <= 100 | 34.1 | 43.2 | 35.4 | met |
@@ -52,12 +52,12 @@ the figure that the sign-off command judges and the run of each.
 | own row `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met |
 | own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.31 worst, 41.71 worst | met |
 | core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.65 | 45.84 | 43.20 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
-| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.298, 0.527 | fast 0, 3.263, 0.133 | met; `signoff sim` of the flow bench on commit f19f711 (datasheet, section 11) |
-| model gain error against gain.sp (dB) | <= 0.5 | 0.097 | 0.110 | 0.087 | met, model from block simulations; `signoff sim` runs of commit bac0e76 |
-| own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.7 | met; `signoff sim` runs of commit bac0e76 |
-| crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | 49.5 | 59.8 | met, extracted core; `signoff sim` runs of commit bac0e76 |
-| logic bench: failures, compared cycles, outputs unknown after reset | 0, >= 10000, 0 | 0, 57528, 0 | | | met; `signoff sim` of the logic bench on commit f19f711 |
-| limit detector alone: thresholds as the servo leg's current, of the fixed leg (design 1.2 and 0.15); supply current (uA) | budget < 1 uA | 1.157, 0.161; 0.60 | 1.121, 0.151; 0.52 | 1.205, 0.168; 0.72 | block bench, schematic, `signoff sim` of commit bac0e76; not yet wired into the column, `supply_step` pending |
+| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.298, 0.527 | fast 0, 3.263, 0.133 | met (datasheet, section 11) |
+| model gain error against gain.sp (dB) | <= 0.5 | 0.097 | 0.110 | 0.087 | met, model from block simulations |
+| own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.7 | met, model from block simulations |
+| crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | 49.5 | 59.8 | met, extracted core |
+| logic bench: failures, compared cycles, outputs unknown after reset | 0, >= 10000, 0 | 0, 57528, 0 | | | met |
+| limit detector alone: thresholds as the servo leg's current, of the fixed leg (design 1.2 and 0.15); supply current (uA) | budget < 1 uA | 1.157, 0.161; 0.60 | 1.121, 0.151; 0.52 | 1.205, 0.168; 0.72 | block bench, schematic, `signoff sim` of commit bac0e76 (block benches run outside CI); not wired into the column, `supply_step` open (datasheet, section 12) |
 
 Before trim the rows' offsets from the calibration row were 68 to 97 mV sigma over the five seeds,
 and after trim 3.2 to 6.1 mV (the trim bench's own `spread_before_mv` and `spread_after_mv`).
@@ -93,11 +93,13 @@ for the plots).
 | `make recording` | Runs the model bench at tt and scans the synthetic recording of `tests/cases/recording.json` through all sixteen rows, drawing `doc/plots/recording.png`. |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
-`.ci/run` installs what the tests use and calls `make test`. The landing CI run of commit 9c49c04
-(2026-12-24) passed in 71 min 22 s on this 8-core machine, more than twice the 30 minutes aimed
-at: the nine scan runs (each 38 to 40 minutes alone at reltol 3e-5, 64 to 71 minutes beside the
-other benches in the clean-clone run of commit daf47d1) set its length. On a 2-core machine it
-will take far longer.
+`.ci/run` installs what the tests use and calls `make test`. The clean-clone run of commit
+d4ecb35 (empty HOME, `CI=true bash .ci/run`, 2026-12-24) ended with exit 0 in 107 minutes on
+this 8-core machine, with two other whole-column simulations running beside it for most of that
+time; the landing CI run of commit 9c49c04 took 71 min 22 s. Both are far over the 30 minutes
+aimed at: the nine scan runs (each 38 to 40 minutes alone at reltol 3e-5, 64 to 71 minutes
+beside the other benches) set the length, and the scan row needs all three corners. On a
+2-core machine it will take far longer.
 
 ## Files
 
