@@ -8,16 +8,9 @@ from pathlib import Path
 from . import model, ngspice
 from .model import ModelError
 from .ngspice import ROOT, SimulationError
-from .scanrun import inline
+from .scanrun import corner_deck
 
 DECK = ROOT / "benches" / "settle.sp"
-
-
-def settle_deck(header, netlist, vdd, temp):
-    """benches/settle.sp with the corner's header and cells."""
-    lines = inline(DECK).splitlines()
-    return "\n".join([lines[0], f".include {header}", f".temp {temp}", f".param vdd={vdd}",
-                      f".include {netlist}", *lines[1:], ""])
 
 
 def residual_share(values):
@@ -38,7 +31,7 @@ def main(argv=None):
         for path in (args.header, args.netlist):
             if not Path(path).is_file():
                 raise ModelError(f"missing file {path}")
-        log = ngspice.run(settle_deck(args.header, args.netlist, vdd, temp), Path(args.folder), "settle")
+        log = ngspice.run(corner_deck(DECK, args.header, args.netlist, vdd, temp), Path(args.folder), "settle")
         values = ngspice.figures(log)
         share = residual_share(values)
         isolation = model.isolation_db(share)

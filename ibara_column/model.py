@@ -581,10 +581,8 @@ def temperature_deck(header, netlist, vdd, temp):
 
 def gain_deck(header, netlist, vdd, temp):
     """benches/gain.sp, the transistor stop-mode gain, with the corner's header and cells."""
-    from .scanrun import inline
-    lines = inline(ROOT / "benches" / "gain.sp").splitlines()
-    return "\n".join([lines[0], f".include {header}", f".temp {temp}", f".param vdd={vdd}",
-                      f".include {netlist}", *lines[1:], ""])
+    from .scanrun import corner_deck
+    return corner_deck(ROOT / "benches" / "gain.sp", header, netlist, vdd, temp)
 
 
 def band_rms(frequency, density, low, high):

@@ -61,6 +61,13 @@ def inline(path, root=ROOT):
     return "\n".join(out)
 
 
+def corner_deck(path, header, netlist, vdd, temp):
+    """A bench deck with its includes inlined, after the corner's header, temperature, supply and cells."""
+    lines = inline(path).splitlines()
+    return "\n".join([lines[0], f".include {header}", f".temp {temp}", f".param vdd={vdd}",
+                      f".include {netlist}", *lines[1:], ""])
+
+
 def deck(header, netlist, vdd, temp, run, step_s=STEP_S):
     """benches/scan.sp for one run, with the corner's header and the cells given."""
     even, odd = RUNS[run]
