@@ -41,22 +41,22 @@ the sign-off command judges.
 | input noise 10 Hz to 10 kHz, `.noise` estimate (uVrms) | <= 10 (stretch 6) | 4.69 | 4.40 | 5.02 | met, stretch met, extracted core |
 | low-frequency corner (Hz) | <= 2 | 0.0071 | 0.0031 | 0.0166 | met, extracted core |
 | settling 340 ns after a select, 258 to 282 mV step (mV) | <= 2 | 0.83 | 0.97 | 0.56 | met, extracted core |
-| column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 31.0 worst | | | met |
-| row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.219 worst | | | met |
-| power while scanning (uW) | <= 260 | 210.8 (analog 177.7, sequencer 33.1) | | | met; sequencer within its 40 uW share with its registers clock-gated (datasheet, section 11) |
+| column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 31.0 worst | | | met, extracted core |
+| row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.219 worst | | | met, extracted core |
+| power while scanning (uW) | <= 260 | 210.8 (analog 177.7, sequencer 33.1) | | | met, extracted core and the routed sequencer; sequencer within its 40 uW share with its registers clock-gated (datasheet, section 11) |
 | scan: rows passing, compared 24 frames after each step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.997) | 0 (2.83) | 0 (2.81) | pending, three attempts; extracted core with its fingers merged |
-| modes: checks passed | 6 | 6 | | | met |
-| servo phase margin (deg) | >= 60 | 68.5 | 65.1 | 71.6 | met |
-| start-up lock (us) | <= 100 | 34.1 | 43.2 | 35.4 | met |
-| data row ready after the 3.0 ms pass (us) | <= 4000 | 3050.5 | 3050.5 | 3050.5 | met |
-| own row `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met |
-| own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.31 worst, 41.71 worst | met |
+| modes: checks passed | 6 | 6 | | | met, extracted core |
+| servo phase margin (deg) | >= 60 | 68.5 | 65.1 | 71.6 | met, extracted core |
+| start-up lock (us) | <= 100 | 34.1 | 43.2 | 35.4 | met, extracted core |
+| data row ready after the 3.0 ms pass (us) | <= 4000 | 3050.5 | 3050.5 | 3050.5 | met, extracted core |
+| own row `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met, extracted core |
+| own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.31 worst, 41.71 worst | met, extracted core |
 | core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.65 | 45.84 | 43.20 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
-| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.298, 0.527 | fast 0, 3.263, 0.133 | met (datasheet, section 11) |
+| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.298, 0.527 | fast 0, 3.263, 0.133 | met, routed netlist (datasheet, section 11) |
 | model gain error against gain.sp (dB) | <= 0.5 | 0.097 | 0.110 | 0.087 | met, model from block simulations |
 | own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.7 | met, model from block simulations |
 | crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | 49.5 | 59.8 | met, extracted core |
-| logic bench: failures, compared cycles, outputs unknown after reset | 0, >= 10000, 0 | 0, 57528, 0 | | | met |
+| logic bench: failures, compared cycles, outputs unknown after reset | 0, >= 10000, 0 | 0, 57528, 0 | | | met, RTL in Icarus |
 | limit detector alone: thresholds as the servo leg's current, of the fixed leg (design 1.2 and 0.15); supply current (uA) | budget < 1 uA | 1.157, 0.161; 0.60 | 1.121, 0.151; 0.52 | 1.205, 0.168; 0.72 | block bench, schematic, `signoff sim` of commit bac0e76 (block benches run outside CI); not wired into the column, `supply_step` open (datasheet, section 12) |
 
 Before trim the rows' offsets from the calibration row were 68 to 97 mV sigma over the five seeds,
