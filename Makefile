@@ -113,6 +113,8 @@ signoff: all
 	    echo "---- signoff run $$config ----"; cat $(LOGS)/$$name.log; \
 	    test "$$(cat $(LOGS)/$$name.status 2>/dev/null)" = 0 || { echo "$$config: exit $$(cat $(LOGS)/$$name.status 2>/dev/null || echo missing)"; status=1; }; \
 	done; \
+	echo "---- ngspice CPU time ----"; \
+	$(PYTHON) -m ibara_column.cputime $(CONFIGS:signoff/%.toml=$(BUILD)/signoff/%) || status=1; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 clean:

@@ -65,6 +65,11 @@ bcos qc 0 v = v(OUT) * cos(2 * 3.141592653589793 * 1k * time)
 rqs  qs 0 1meg
 rqc  qc 0 1meg
 
+* ---- solver ----------------------------------------------------------------------
+* The gate's DC level rests on M0 (R0 of about 1 to 4 TOhm, printed by pseudo_r), so gmin
+* stays three decades below it.
+.option gmin=1e-15 klu
+
 .control
 set num_threads=1
 save v(qs) v(qc) v(VDD) v(xdut.COL) v(xdut.HOLD) v(xdut.xcore.gate8) v(xdut.V1)
@@ -104,5 +109,6 @@ echo "history_db = $&history_db"
 echo "settled_db = $&settled_db"
 echo "gain_db = $&gain_db"
 echo "gate_shift_mv = $&gate_shift_mv"
+rusage time
 .endc
 .end

@@ -93,6 +93,9 @@ bcount selected 0 v = (v(xdut.SELN0) < 0.5 * {vdd}) + (v(xdut.SELN1) < 0.5 * {vd
 + + (v(xdut.SELN15) < 0.5 * {vdd}) + (v(xdut.SELN16) < 0.5 * {vdd})
 rcount selected 0 1meg
 
+* ---- solver ----------------------------------------------------------------------
+.option klu
+
 .control
 save v(OUT) v(xdut.xanalog.COL) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid) v(xdut.PRCAL) v(xdut.WIN) v(selected)
 tran 5n 246u 0 5n

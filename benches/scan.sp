@@ -1,6 +1,6 @@
 * scan: the whole column scanning with its sequencer, steps on alternate rows
 * ----------------------------------------------------------------------------
-* scan.sp: scan with 1 mV steps on the even or the odd rows at tstep
+* scan.sp: scan with 1 mV steps on the even and then the odd rows
 * ----------------------------------------------------------------------------
 
 .include ../spice/column.spice
@@ -13,8 +13,8 @@ vcm   VCMS 0    0.9
 rvcm  VCMS VCM  10k
 
 * ---- clock, reset and a 25 us calibration pass -----------------------------------------
-* Register 17 is written to 1 during the pass, so the pass, five release frames and
-* eight relock frames end near 112 us, from the reset operating point.
+* Register 17 is written to 1 during the pass, so the pass ends near 25 us, from the
+* reset operating point; release and relock follow.
 vclk   clks   0 pulse(0 {vdd} 0 1n 1n 47.828n 97.65625n)
 rclk   clks   clk 100
 vrst   rst_n  0 pwl(0 0 200n 0 201n {vdd})
@@ -40,26 +40,26 @@ vrow2  stop_row2 0 0
 vrow3  stop_row3 0 0
 vrow4  stop_row4 0 0
 
-* ---- electrodes: +-step_even on even rows, +-step_odd on odd rows, both at tstep ----------
-* The command bench (ibara_column/scanrun.py) runs this deck three times side by side:
-* no step, even rows stepped and odd rows stepped, each from the same reset state.
-.param tstep=125u step_even=1m step_odd=0
-vs1  S1  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_odd})
-vs2  S2  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_even})
-vs3  S3  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_odd})
-vs4  S4  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_even})
-vs5  S5  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_odd})
-vs6  S6  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_even})
-vs7  S7  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_odd})
-vs8  S8  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_even})
-vs9  S9  0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_odd})
-vs10 S10 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_even})
-vs11 S11 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_odd})
-vs12 S12 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_even})
-vs13 S13 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_odd})
-vs14 S14 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {step_even})
-vs15 S15 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_odd})
-vs16 S16 0 pwl(0 0 {tstep} 0 {tstep+1e-7} {-step_even})
+* ---- electrodes: even rows step at t_even, odd rows at t_odd ----------------------------
+* Signs go +, +, -, - by pairs of rows, so each phase steps the column both ways. The
+* command bench (ibara_column/scanrun.py) sets the times from the sequencer's relock.
+.param t_even=200u t_odd=300u step=1m
+vs1  S1  0 pwl(0 0 {t_odd} 0 {t_odd+1e-7} {step})
+vs2  S2  0 pwl(0 0 {t_even} 0 {t_even+1e-7} {step})
+vs3  S3  0 pwl(0 0 {t_odd} 0 {t_odd+1e-7} {-step})
+vs4  S4  0 pwl(0 0 {t_even} 0 {t_even+1e-7} {-step})
+vs5  S5  0 pwl(0 0 {t_odd} 0 {t_odd+1e-7} {step})
+vs6  S6  0 pwl(0 0 {t_even} 0 {t_even+1e-7} {step})
+vs7  S7  0 pwl(0 0 {t_odd} 0 {t_odd+1e-7} {-step})
+vs8  S8  0 pwl(0 0 {t_even} 0 {t_even+1e-7} {-step})
+vs9  S9  0 pwl(0 0 {t_odd} 0 {t_odd+1e-7} {step})
+vs10 S10 0 pwl(0 0 {t_even} 0 {t_even+1e-7} {step})
+vs11 S11 0 pwl(0 0 {t_odd} 0 {t_odd+1e-7} {-step})
+vs12 S12 0 pwl(0 0 {t_even} 0 {t_even+1e-7} {-step})
+vs13 S13 0 pwl(0 0 {t_odd} 0 {t_odd+1e-7} {step})
+vs14 S14 0 pwl(0 0 {t_even} 0 {t_even+1e-7} {step})
+vs15 S15 0 pwl(0 0 {t_odd} 0 {t_odd+1e-7} {-step})
+vs16 S16 0 pwl(0 0 {t_even} 0 {t_even+1e-7} {-step})
 xe1  S1  IN1  electrode
 xe2  S2  IN2  electrode
 xe3  S3  IN3  electrode
@@ -92,7 +92,7 @@ cload OUT 0 2p
 * (run without a step, tt), which at about 175 V/V reads as 0.2 to 2 mV at OUT, the size of
 * the 1% limit (doc/failures.rst, notes 25 and 26). The charge and current tolerances keep the
 * femtoampere leakage of the gates resolved.
-.option abstol=1e-15 chgtol=1e-17 reltol=3e-5
+.option abstol=1e-15 chgtol=1e-17 reltol=3e-5 klu
 
 .control
 save v(OUT) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid)

@@ -55,7 +55,10 @@ vs14 S14 0 0
 vs15 S15 0 0
 vs16 S16 0 0
 
-.tran 0.5n {t_down + t_hold + 100n} 0 2n
+* KLU and a 5 ns step cap: 2 ns read the error 0.04 mV higher at tt in six
+* times the CPU time, against a 2 mV limit.
+.option klu
+.tran 0.5n {t_down + t_hold + 100n} 0 5n
 
 * ---- reads 340 ns after each select, finals just before the next --------------
 * e_row4 is the error after the select of row 4 (code 25), e_row3 after row 3

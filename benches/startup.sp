@@ -75,6 +75,9 @@ vs16 S16 0 0
 berr err 0 v = abs(v(xdut.col) - 0.9)
 rerr err 0 1meg
 
+* ---- solver ----------------------------------------------------------------------
+.option klu
+
 .control
 tran 0.1u 3902u 0 2u
 rusage time

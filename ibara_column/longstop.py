@@ -11,7 +11,7 @@ from .ngspice import SimulationError
 from .scanwave import FRAME_NS, SLOTS
 
 STOP_ROW = 8
-SCAN_FRAMES = 8
+SCAN_FRAMES = 10
 SETTLE_NS = 20e3
 SINE_HZ = 1e3
 SINE_MV = 1.0
@@ -42,7 +42,7 @@ def analysis(stop_ns, hold_ms, periods):
         f"bcos qc 0 v = v(OUT) * cos(2 * 3.141592653589793 * {SINE_HZ:g} * (time - {sine_start:.9e}))",
         "rqs qs 0 1meg",
         "rqc qc 0 1meg",
-        f".tran 1n {window[1]:.9e} 0 2u",
+        f".tran 1n {window[1]:.9e} 0 10u",
         f".meas tran col_start find v(xdut.col) at={stop_ns * 1e-9 + SETTLE_NS * 1e-9:.9e}",
         f".meas tran col_end find v(xdut.col) at={sine_start - 1e-6:.9e}",
         f".meas tran hold_start find v(xdut.hold) at={stop_ns * 1e-9 + SETTLE_NS * 1e-9:.9e}",
@@ -53,7 +53,7 @@ def analysis(stop_ns, hold_ms, periods):
 
 
 def run(header, netlist, folder, vdd, temp, hold_ms, periods=2):
-    schedule, begin = scanwave.scan([16] * SLOTS, vdd, SCAN_FRAMES)
+    schedule, begin = scanwave.scan([16] * SLOTS, vdd, SCAN_FRAMES, quick=True)
     stop_ns = begin + SCAN_FRAMES * FRAME_NS
     schedule.set(stop_ns, win=0)
     schedule.select(stop_ns, STOP_ROW, 16)

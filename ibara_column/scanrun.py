@@ -1,21 +1,20 @@
 # ----------------------------------------------------------------------------
-# scanrun.py: the scan bench, three runs of benches/scan.sp side by side
+# scanrun.py: the scan bench, one run of benches/scan.sp
 # ----------------------------------------------------------------------------
-# The column with its sequencer scans from reset through a calibration pass.
-# Run "even" steps the even rows' electrodes by +-1 mV at tstep, run "odd" the
-# odd rows', and run "none" steps nothing. Each is read in the last whole frame
-# before tstep and in the first whole frame that starts AFTER_FRAMES frames
-# later, once the servo has acted on whatever of a step reached its window.
+# The column with its sequencer scans from reset through a short calibration
+# pass, the release and both parts of the relock. Once valid has risen the
+# column runs WALK_FRAMES frames alone, which shows its own walk; then the even
+# rows' electrodes step by +-1 mV, and AFTER_FRAMES frames later the odd rows'.
+# Each phase is read in the last whole frame before its step and the first
+# whole frame that starts AFTER_FRAMES frames later, once the servo has acted
+# on whatever of the step reached its window.
 #
-# rows_ok is the specification's reading of the stepped runs alone: a stepped
-# row passes with 40 dB or more in its own slot and every quiet slot moved by
-# under 1% of its change. The run without a step shows what the column does over
-# the same frames by itself (the bench starts a few frames after a calibration
-# pass); its figures are printed beside rows_ok, and step_rows_ok reads the
-# stepped runs less that run, which is the steps' own share.
+# rows_ok is the specification's reading: a stepped row passes with 40 dB or
+# more in its own slot and every quiet slot moved by under 1% of its change.
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -27,25 +26,41 @@ from .merge_parallel import MergeError, merge_cell
 from .ngspice import ROOT, SimulationError
 
 DECK = ROOT / "benches" / "scan.sp"
-STEP_S = 125e-6
 STEP_MV = 1.0
-AFTER_FRAMES = 24
-RUNS = {"none": (0.0, 0.0), "even": (STEP_MV, 0.0), "odd": (0.0, STEP_MV)}
+CLOCK_S = 1 / 10.24e6
+PASS_S = 256 * CLOCK_S
+RESET_S = 0.5e-6
+RELEASE_FRAMES = 5
+COARSE_FRAMES = 8
+FINE_FRAMES = 10
+WALK_FRAMES = 8
+AFTER_FRAMES = 12
+SLACK_FRAMES = 2
 VECTORS = 7 + measure.SLOTS
 INIT = ("set xtrtol=7",)
 CELL = "column_core"
 NICE = 10
 
 
+def schedule(walk_frames=WALK_FRAMES, after_frames=AFTER_FRAMES):
+    """(even step, odd step, end of the run, start of the record) in seconds.
+
+    valid is expected after the pass, the release and a coarse relock that ends at its least length; a
+    relock that needs longer leaves valid low in the compared frames, which the reading refuses."""
+    frame = measure.FRAME_S
+    valid = RESET_S + PASS_S + (RELEASE_FRAMES + COARSE_FRAMES + FINE_FRAMES) * frame
+    even = valid + (walk_frames + SLACK_FRAMES) * frame
+    odd = even + (after_frames + SLACK_FRAMES) * frame
+    return even, odd, odd + (after_frames + SLACK_FRAMES) * frame, valid - SLACK_FRAMES * frame
+
+
 def steps_mv(run):
-    """{row: electrode step in mV} of a run, signs as in benches/scan.sp (+, +, -, - by pairs)."""
-    even, odd = RUNS[run]
-    found = {}
-    for row in range(1, measure.SLOTS):
-        size = even if row % 2 == 0 else odd
-        if size:
-            found[row] = size if (row - 1) // 2 % 2 == 0 else -size
-    return found
+    """{row: electrode step in mV} of the "even" or "odd" phase, signs as in benches/scan.sp (+, +, -, - by pairs)."""
+    if run not in ("even", "odd"):
+        raise ValueError(f"no step phase {run!r}")
+    parity = 0 if run == "even" else 1
+    return {row: STEP_MV if (row - 1) // 2 % 2 == 0 else -STEP_MV
+            for row in range(1, measure.SLOTS) if row % 2 == parity}
 
 
 def inline(path, root=ROOT):
@@ -68,19 +83,17 @@ def corner_deck(path, header, netlist, vdd, temp):
                       f".include {netlist}", *lines[1:], ""])
 
 
-def deck(header, netlist, vdd, temp, run, step_s=STEP_S):
-    """benches/scan.sp for one run, with the corner's header and the cells given."""
-    even, odd = RUNS[run]
-    body = inline(DECK)
-    lines = body.splitlines()
-    title, rest = lines[0], lines[1:]
-    text = "\n".join(rest)
-    text, count = re.subn(r"(?im)^\.param\s+tstep=.*$",
-                          f".param tstep={step_s:.9e} step_even={even * 1e-3:g} step_odd={odd * 1e-3:g}", text)
-    if count != 1:
-        raise SimulationError(f"{DECK} has no single .param tstep line")
-    return "\n".join([f"{title} ({run})", f".include {header}", f".temp {temp}", f".param vdd={vdd}",
-                      f".include {netlist}", text, ""])
+def deck(header, netlist, vdd, temp, walk_frames=WALK_FRAMES, after_frames=AFTER_FRAMES):
+    """benches/scan.sp with its step times and record set, the corner's header and the cells given."""
+    even, odd, stop, record = schedule(walk_frames, after_frames)
+    text = corner_deck(DECK, header, netlist, vdd, temp)
+    text, count = re.subn(r"(?im)^\.param\s+t_even=.*$",
+                          f".param t_even={even:.9e} t_odd={odd:.9e} step={STEP_MV * 1e-3:g}", text)
+    text, found = re.subn(r"(?im)^tran\s+\S+\s+\S+\s+\S+\s+(\S+)\s*$",
+                          lambda match: f"tran 10n {stop:.9e} {record:.9e} {match[1]}", text)
+    if count != 1 or found != 1:
+        raise SimulationError(f"{DECK} needs one .param t_even line and one tran line")
+    return text
 
 
 def spiceinit(init):
@@ -135,121 +148,134 @@ def load(path, vdd):
     return time, out, measure.decode_slots(time, bits, vdd), valid, gates
 
 
-def compared(reads, step_s, after_frames):
-    """(before, after) frames of OUT around a step, from a run's slot reads, each as (first select, [17 values])."""
-    return measure.step_frames(measure.frames(reads), step_s, after_frames, starts=True)
-
-
 def gate_levels(time, gates, frame_start):
     """Each gate at its own slot's read in the frame that starts at frame_start (V)."""
     return [float(np.interp(frame_start + row * measure.SLOT_S + measure.READ_NS * 1e-9, time, gate))
             for row, gate in enumerate(gates)]
 
 
-def verdicts(changes):
-    """Figures of the three runs from each run's slot changes {run: [17 changes in V]}.
+def phase(time, whole, gates, step_s, after_frames, run):
+    """One step phase: scan_verdict's figures, the frames compared and the quiet gates' share.
 
-    Returns {name: value}: the raw verdict of each stepped run, the same less the run without a step, and
-    that run's own largest move."""
-    figures, gains = {}, {}
-    raw_ok = step_ok = 0
-    raw_worst = step_worst = 0.0
-    zeros = [0.0] * measure.SLOTS
-    for run in ("even", "odd"):
-        steps = steps_mv(run)
-        gain, leak, passed = measure.scan_verdict(zeros, changes[run], steps)
-        own = [a - b for a, b in zip(changes[run], changes["none"])]
-        _, step_leak, step_passed = measure.scan_verdict(zeros, own, steps)
-        gains |= gain
-        raw_ok += len(passed)
-        step_ok += len(step_passed)
-        raw_worst = max(raw_worst, leak)
-        step_worst = max(step_worst, step_leak)
-        figures[f"{run}_leak_pct"] = 100 * leak
-        figures[f"{run}_step_leak_pct"] = 100 * step_leak
-    figures["rows_ok"] = raw_ok
-    figures["min_gain_db"] = min(gains.values())
-    figures["row16_gain_db"] = gains[16]
-    figures["worst_leak_pct"] = 100 * raw_worst
-    figures["step_rows_ok"] = step_ok
-    figures["step_worst_leak_pct"] = 100 * step_worst
-    figures["none_move_mv"] = 1e3 * max(abs(change) for change in changes["none"])
-    return figures
+    The gates' share is the largest quiet gate move times the stepped rows' gain from gate to OUT,
+    against the smallest stepped change: what the solver and the drawn coupling leave on the gates."""
+    steps = steps_mv(run)
+    (first, before), (second, after) = measure.step_frames(whole, step_s, after_frames, starts=True)
+    gain, leak, passed = measure.scan_verdict(before, after, steps)
+    gates_before, gates_after = gate_levels(time, gates, first), gate_levels(time, gates, second)
+    change = [b - a for a, b in zip(before, after)]
+    moved = [b - a for a, b in zip(gates_before, gates_after)]
+    stepped = [abs(change[row]) for row in steps]
+    ratios = [abs(change[row] / moved[row]) for row in steps if moved[row] != 0]
+    if not ratios or min(stepped) == 0:
+        raise measure.MeasureError(f"the {run} rows' gates or slots did not move with their step")
+    quiet = max(abs(moved[row]) for row in range(measure.SLOTS) if row not in steps)
+    return {"gain": gain, "leak": leak, "passed": passed, "first": first, "second": second,
+            "before": before, "after": after, "gates_before": gates_before, "gates_after": gates_after,
+            "quiet_gate_uv": quiet * 1e6, "gate_share": quiet * float(np.mean(ratios)) / min(stepped)}
 
 
-def write_reads(path, first, before, second, after, gates_before, gates_after):
-    """The compared frames of one run as a small text table: slot, OUT before and after (V), gate before
-    and after (V). The waveform file itself is tens of megabytes and is removed once read."""
-    rows = [f"# frames from {first:.9e} s and {second:.9e} s: slot out_before out_after gate_before gate_after"]
-    for slot in range(measure.SLOTS):
-        rows.append(f"{slot} {before[slot]:.9e} {after[slot]:.9e} {gates_before[slot]:.9e} {gates_after[slot]:.9e}")
+def write_reads(path, phases):
+    """The compared frames of both phases as a small text table: phase, slot, OUT before and after (V),
+    gate before and after (V). The waveform file itself is tens of megabytes and is removed once read."""
+    rows = ["# phase slot out_before out_after gate_before gate_after"]
+    for run, found in phases.items():
+        rows.append(f"# {run}: frames from {found['first']:.9e} s and {found['second']:.9e} s")
+        for slot in range(measure.SLOTS):
+            rows.append(f"{run} {slot} {found['before'][slot]:.9e} {found['after'][slot]:.9e} "
+                        f"{found['gates_before'][slot]:.9e} {found['gates_after'][slot]:.9e}")
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def read_runs(places, vdd, step_s=STEP_S, after_frames=AFTER_FRAMES, keep_waves=True):
-    """Figures, each run's slot changes and the gates' moves in the run without a step (uV), from the
-    runs' waveform files."""
-    changes, starts = {}, {}
-    for run in RUNS:
-        waves = places[run] / "scan_waves.txt"
-        time, out, slots, valid, gates = load(waves, vdd)
-        reads = measure.slot_reads(time, out, slots)
-        Path(places[run] / "slot_reads.txt").write_text(
-            "# select time (s), slot, OUT 340 ns after the select (V)\n"
-            + "".join(f"{start:.9e} {slot} {value:.9e}\n" for start, slot, value in reads))
-        (first, before), (second, after) = compared(reads, step_s, after_frames)
-        gates_before, gates_after = gate_levels(time, gates, first), gate_levels(time, gates, second)
-        write_reads(places[run] / "scan_reads.txt", first, before, second, after, gates_before, gates_after)
-        window = (time >= first) & (time <= second + measure.FRAME_S)
-        if np.any(valid[window] < vdd / 2):
-            raise measure.MeasureError(f"valid is low during the compared frames of run {run}")
-        if not keep_waves:
-            waves.unlink()
-        changes[run] = [b - a for a, b in zip(before, after)]
-        starts[run] = (first, second)
-        if run == "none":
-            gate_uv = [(b - a) * 1e6 for a, b in zip(gates_before, gates_after)]
-    reference = starts["none"]
-    for run, (first, second) in starts.items():
-        if abs(first - reference[0]) > 5e-9 or abs(second - reference[1]) > 5e-9:
-            raise measure.MeasureError(f"run {run} compares other frames than the run without a step")
-    figures = verdicts(changes)
-    figures["none_gate_drift_uv"] = max(abs(value) for value in gate_uv)
-    figures["frames_apart"] = round((reference[1] - reference[0]) / measure.FRAME_S)
-    return figures, changes, gate_uv
+def read_run(place, vdd, walk_frames=WALK_FRAMES, after_frames=AFTER_FRAMES, keep_waves=True):
+    """Figures and both phases' slot changes {phase: [17 changes in V]} from the run's waveform file."""
+    even_s, odd_s, _, _ = schedule(walk_frames, after_frames)
+    waves = Path(place) / "scan_waves.txt"
+    time, out, slots, valid, gates = load(waves, vdd)
+    reads = measure.slot_reads(time, out, slots)
+    Path(place, "slot_reads.txt").write_text(
+        "# select time (s), slot, OUT 340 ns after the select (V)\n"
+        + "".join(f"{start:.9e} {slot} {value:.9e}\n" for start, slot, value in reads))
+    whole = measure.frames(reads)
+
+    # walk from the first whole frame after valid to the last before the even step
+    rises = [time[0]] if valid[0] > vdd / 2 else measure.edges(time, valid, vdd / 2)
+    if not rises:
+        raise measure.MeasureError("valid never rises")
+    walk_first = next((frame[0] for frame in whole if frame[0] > rises[0]), None)
+    if walk_first is None or walk_first > even_s:
+        raise measure.MeasureError("no whole frame lies between valid's rise and the even rows' step")
+    walk = max(abs(b - a) for a, b in zip(measure.frame_after(whole, rises[0]),
+                                          measure.frame_before(whole, even_s)))
+
+    phases = {run: phase(time, whole, gates, step_s, after_frames, run)
+              for run, step_s in (("even", even_s), ("odd", odd_s))}
+    if phases["even"]["second"] + measure.FRAME_S > odd_s:
+        raise measure.MeasureError("the even phase's compared frame reaches the odd rows' step")
+    window = (time >= walk_first) & (time <= phases["odd"]["second"] + measure.FRAME_S)
+    if np.any(valid[window] < vdd / 2):
+        raise measure.MeasureError("valid is low between its rise and the last compared frame")
+    write_reads(Path(place) / "scan_reads.txt", phases)
+    if not keep_waves:
+        waves.unlink()
+
+    gains = phases["even"]["gain"] | phases["odd"]["gain"]
+    figures = {
+        "rows_ok": len(phases["even"]["passed"]) + len(phases["odd"]["passed"]),
+        "min_gain_db": min(gains.values()),
+        "row16_gain_db": gains[16],
+        "worst_leak_pct": 100 * max(found["leak"] for found in phases.values()),
+        "even_leak_pct": 100 * phases["even"]["leak"],
+        "odd_leak_pct": 100 * phases["odd"]["leak"],
+        "walk_mv": 1e3 * walk,
+        "walk_frames": round((max(frame[0] for frame in whole if frame[1] < even_s) - walk_first)
+                             / measure.FRAME_S),
+        "valid_us": rises[0] * 1e6,
+        "frames_apart": round((phases["even"]["second"] - phases["even"]["first"]) / measure.FRAME_S),
+        "quiet_gate_uv": max(found["quiet_gate_uv"] for found in phases.values()),
+        "gate_share_pct": 100 * max(found["gate_share"] for found in phases.values()),
+    }
+    changes = {run: [b - a for a, b in zip(found["before"], found["after"])] for run, found in phases.items()}
+    return figures, changes
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ibara_column.scanrun")
-    parser.add_argument("--read-only", action="store_true", help="read the runs already in the folder")
-    parser.add_argument("--keep-waves", action="store_true", help="keep each run's waveform file once read")
+    parser.add_argument("--read-only", action="store_true", help="read the run already in the folder")
+    parser.add_argument("--keep-waves", action="store_true", help="keep the waveform file once read")
+    parser.add_argument("--walk-frames", type=int, default=WALK_FRAMES, help="frames between valid and the first step")
+    parser.add_argument("--after-frames", type=int, default=AFTER_FRAMES, help="frames from a step to its comparison")
+    parser.add_argument("--reltol", type=float, default=None, help="the solver's reltol in place of the deck's")
     ngspice.add_run_arguments(parser, "build/scan")
     args = ngspice.parse_run_arguments(parser, argv)
     vdd, temp = ngspice.conditions()
     folder = Path(args.folder).resolve()
+    place = folder / "scan"
     try:
-        if args.read_only:
-            places = {run: folder / run for run in RUNS}
-        else:
+        if not args.read_only:
             folder.mkdir(parents=True, exist_ok=True)
             merged = folder / "cells_merged.spice"
             merged.write_text(merge_cell(Path(args.netlist).read_text(), CELL))
-            decks = {run: deck(args.header, merged, vdd, temp, run) for run in RUNS}
-            places = run_side_by_side(decks, folder)
-        figures, changes, gates = read_runs(places, vdd, keep_waves=args.keep_waves or args.read_only)
+            text = deck(args.header, merged, vdd, temp, args.walk_frames, args.after_frames)
+            if args.reltol:
+                text, count = re.subn(r"(?m)reltol=\S+", f"reltol={args.reltol:g}", text)
+                if count != 1:
+                    raise SimulationError("the scan deck has no single reltol to replace")
+            run_side_by_side({"scan": text}, folder)
+        figures, changes = read_run(place, vdd, args.walk_frames, args.after_frames,
+                                    keep_waves=args.keep_waves or args.read_only)
     except (SimulationError, measure.MeasureError, MergeError, OSError) as error:
         print(f"scan run failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"slot changes over {figures['frames_apart']} frames (mV at OUT), gate moves without a step (uV):")
-    print("slot " + " ".join(f"{run:>9}" for run in RUNS) + "  even-none  odd-none   gate")
+    print(f"slot changes {figures['frames_apart']} frames after each step (mV at OUT):")
+    print("slot      even       odd")
     for slot in range(measure.SLOTS):
-        values = [changes[run][slot] * 1e3 for run in RUNS]
-        less = [(changes[run][slot] - changes["none"][slot]) * 1e3 for run in ("even", "odd")]
-        print(f"{slot:4d} " + " ".join(f"{value:9.4f}" for value in values)
-              + " " + " ".join(f"{value:9.4f}" for value in less) + f" {gates[slot]:7.2f}")
+        print(f"{slot:4d} {changes['even'][slot] * 1e3:9.4f} {changes['odd'][slot] * 1e3:9.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"spice_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 

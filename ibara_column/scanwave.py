@@ -110,7 +110,7 @@ def deck(header, netlist, schedule, vdd, temp, title, analysis):
     """A whole deck around column_analog at one supply and temperature."""
     return "\n".join([f"* {title}", f".include {header}", f".temp {temp}", f".param vdd={vdd}",
                       f".include {netlist}", f".include {ROOT}/spice/column_analog.spice",
-                      f".include {ROOT}/benches/common/static_rows.spice", *schedule.sources(),
+                      f".include {ROOT}/benches/common/static_rows.spice", ".option klu", *schedule.sources(),
                       *[f"vs{row} S{row} 0 0" for row in range(1, SLOTS)], *analysis, ".end", ""])
 
 
@@ -119,7 +119,7 @@ def check_levels(header, netlist, folder, codes, vdd, temp, frames=2):
     schedule, begin = scan(codes, vdd, frames, quick=True)
     last = begin + (frames - 1) * FRAME_NS
     reads = {row: last + row * SLOT_NS + READ_NS for row in range(1, SLOTS)}
-    analysis = [f".tran 1n {last + FRAME_NS:.1f}n 0 10n",
+    analysis = [f".tran 1n {last + FRAME_NS:.1f}n 0 20n",
                 *[f".meas tran col_{row} find v(xdut.col) at={time:.3f}n" for row, time in reads.items()]]
     text = deck(header, netlist, schedule, vdd, temp, f"trimmed levels at {vdd} V {temp} C", analysis)
     log = ngspice.run(text, Path(folder), "trim_check")

@@ -89,6 +89,9 @@ RAMP_NS = 5000.0
 LOCK_NS = 4000.0
 ROW_NS = 500.0
 ROW_READ_NS = 450.0
+LEAD_US = 1000.0
+GUARD_US = 50.0
+PERIOD_US = 1000.0
 
 
 class Column:
@@ -127,7 +130,7 @@ class Column:
             begin = locked + 100.0 + index * ROW_NS
             schedule.select(begin, row, code)
             reads.append(begin + ROW_READ_NS)
-        analysis = [f".tran 1n {reads[-1] + 10:.1f}n 0 20n",
+        analysis = [f".tran 1n {reads[-1] + 10:.1f}n 0 50n",
                     f".meas tran target find v(xdut.col) at={locked - 50:.1f}n",
                     *[f".meas tran col_{index} find v(xdut.col) at={time:.1f}n" for index, time in enumerate(reads)]]
         values = self._run("stop-mode rows after relock", schedule, analysis)
@@ -135,20 +138,26 @@ class Column:
         return target, levels
 
     def gains(self, code=MID_CODE):
-        """Stop-mode gain in dB of every row at 1 kHz, 1 mV at its electrode."""
+        """Stop-mode gain in dB of every row at 1 kHz, 1 mV at its electrode, in one run.
+
+        Every electrode carries the sine from the start, so a row's gate is in its steady state when the
+        row is selected, and the column settles within a microsecond. Each row is read over one whole
+        period from GUARD_US after its select."""
+        schedule, _ = self._locked(code)
+        starts = [LEAD_US + index * (GUARD_US + PERIOD_US) for index in range(ROWS)]
+        for row, start in zip(range(1, ROWS + 1), starts):
+            schedule.select(start * 1e3, row, code)
         products = ["bsin qs 0 v = v(OUT) * sin(2 * pi * 1k * time)", "bcos qc 0 v = v(OUT) * cos(2 * pi * 1k * time)",
                     "rqs qs 0 1meg", "rqc qc 0 1meg"]
-        gains = []
-        for row in range(1, ROWS + 1):
-            # two whole periods after one to settle; quadrature integrals give the 1 kHz amplitude
-            schedule, locked = self._locked(code)
-            schedule.select(locked + 100.0, row, code)
-            analysis = [".tran 1u 3m 0 5u", ".meas tran qsin integ v(qs) from=1m to=3m",
-                        ".meas tran qcos integ v(qc) from=1m to=3m",
-                        ".meas tran gain_db param='20 * log10(sqrt(qsin * qsin + qcos * qcos) / 1e-3 / 1e-3)'"]
-            values = self._run(f"stop-mode gain of row {row}", schedule, analysis, "sin(0 1m 1k)", products)
-            gains += ngspice.require(values, "gain_db")
-        return gains
+        analysis = [f".tran 1u {starts[-1] + GUARD_US + PERIOD_US + 1:.1f}u 0 5u"]
+        for row, start in zip(range(1, ROWS + 1), starts):
+            begin, end = start + GUARD_US, start + GUARD_US + PERIOD_US
+            analysis += [f".meas tran qsin_{row} integ v(qs) from={begin:.1f}u to={end:.1f}u",
+                         f".meas tran qcos_{row} integ v(qc) from={begin:.1f}u to={end:.1f}u",
+                         f".meas tran gain_db_{row} param='20 * log10(2e3 * sqrt(qsin_{row} * qsin_{row} "
+                         f"+ qcos_{row} * qcos_{row}) / 1e-3)'"]
+        values = self._run("stop-mode gain of every row in turn", schedule, analysis, "sin(0 1m 1k)", products)
+        return ngspice.require(values, *[f"gain_db_{row}" for row in range(1, ROWS + 1)])
 
 
 def trim(column):
