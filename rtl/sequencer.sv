@@ -12,8 +12,8 @@ module sequencer (
     input  logic        cfg_we,
     input  logic [4:0]  cfg_addr,
     input  logic [7:0]  cfg_data,
-    input  logic        lim_hi,
-    input  logic        lim_lo,
+    input  logic        range_hi,
+    input  logic        range_lo,
     output logic [16:0] sel_n,
     output logic [4:0]  code,
     output logic        win,
@@ -24,23 +24,32 @@ module sequencer (
     output logic        alarm
 );
 
-    localparam logic [4:0] LAST_SLOT    = 5'd16;
-    localparam logic [2:0] LAST_FRAME   = 3'd7;
-    localparam logic [2:0] LAST_RELEASE = 3'd4;
-    localparam logic [4:0] CODE_RESET   = 5'd16;
-    localparam logic [7:0] LENGTH_RESET = 8'd120;
-    localparam logic [4:0] ADDR_LENGTH  = 5'd17;
-    localparam logic [1:0] LAST_TRIP    = 2'd3;     // four windows at a limit
-    localparam logic [4:0] LOCK_WINDOWS = 5'd16;    // windows clear of both limits
-    localparam logic [1:0] RETRIES      = 2'd3;
+    localparam logic [4:0] LAST_SLOT       = 5'd16;
+    localparam logic [3:0] LAST_RELEASE    = 4'd4;
+    localparam logic [3:0] LAST_FINE       = 4'd9;
+    localparam logic [4:0] CODE_RESET      = 5'd16;
+    localparam logic [7:0] LENGTH_RESET    = 8'd120;
+    localparam logic [4:0] ADDR_LENGTH     = 5'd17;
+    localparam logic [1:0] WINDOW_START    = 2'd2;     // continuous window from 195 ns
+    localparam logic [1:0] COARSE_START    = 2'd1;     // coarse window from 98 ns
+    localparam logic [3:0] IN_RANGE_CLOSES = 4'd8;
+    localparam logic [4:0] COARSE_LIMIT    = 5'd16;
+    localparam logic [1:0] OUT_OF_RANGE    = 2'd2;
+    localparam logic [1:0] RETRIES         = 2'd3;
 
     typedef enum logic [2:0] {
         CALIBRATE,
         RELEASE,
-        RELOCK,
+        COARSE,
+        FINE,
         CONTINUOUS,
+        UNLOCKED,
         STOP
     } mode_t;
+
+    function automatic logic scans(input mode_t value);
+        return value == COARSE || value == FINE || value == CONTINUOUS || value == UNLOCKED;
+    endfunction
 
     // ---- reset and request synchronisers -----------------------------------
     logic [1:0] reset_sync;
@@ -70,6 +79,20 @@ module sequencer (
     assign cal_request  = cal_sync[1];
     assign stop_request = stop_sync[1];
 
+    // ---- stopped row -------------------------------------------------------
+    // stop_row is taken once, on the edge where the synchronised stop request
+    // rises. A row set with the request has been steady for a clk by then, and
+    // a change at any other time, a slot edge included, is never seen.
+    logic [4:0] stop_row_held;
+    logic       row_clk;
+
+    clock_gate row_gate (.clk(clk), .enable(stop_sync[0] & ~stop_sync[1]), .gated_clk(row_clk));
+
+    always_ff @(posedge row_clk or negedge reset_n) begin
+        if (!reset_n) stop_row_held <= 5'd0;
+        else          stop_row_held <= stop_row;
+    end
+
     // ---- configuration registers -------------------------------------------
     // clocked by a write alone
     logic [16:0][4:0] row_code;
@@ -93,16 +116,16 @@ module sequencer (
     mode_t       mode, mode_next;
     logic [1:0]  phase, phase_next;
     logic [4:0]  slot_count, slot_next;
-    logic [2:0]  frame, frame_next;
+    logic [3:0]  frame, frame_next;
     logic [15:0] pass_count, pass_next;
     logic        slot_end, frame_end, pass_end;
     logic [4:0]  hold_slot;
-    logic        auto_request;
+    logic        relock_request, give_up, auto_request, coarse_done;
 
     assign slot_end  = phase == 2'd3;
     assign frame_end = slot_end && slot_count == LAST_SLOT;
     // stop rows above 16 hold row 16
-    assign hold_slot = stop_row > LAST_SLOT ? LAST_SLOT : stop_row;
+    assign hold_slot = stop_row_held > LAST_SLOT ? LAST_SLOT : stop_row_held;
 
     // A programmed length of 0 gives the longest pass (256 units), never a
     // missing one, because the electrodes must settle before the gates float.
@@ -122,7 +145,7 @@ module sequencer (
         case (mode)
             CALIBRATE: begin
                 slot_next  = 5'd0;
-                frame_next = 3'd0;
+                frame_next = 4'd0;
                 pass_next = pass_count + 16'd1;
                 if (pass_end) begin
                     mode_next  = RELEASE;
@@ -134,25 +157,39 @@ module sequencer (
             // select step and all. The last frame ramps them off.
             RELEASE: begin
                 if (frame_end) begin
-                    frame_next = frame + 3'd1;
+                    frame_next = frame + 4'd1;
                     if (frame == LAST_RELEASE) begin
-                        mode_next  = RELOCK;
-                        frame_next = 3'd0;
+                        mode_next  = COARSE;
+                        frame_next = 4'd0;
                     end
                 end
             end
-            RELOCK: begin
+            COARSE: begin
+                if (frame_end && coarse_done) begin
+                    mode_next  = FINE;
+                    frame_next = 4'd0;
+                end
+            end
+            FINE: begin
                 if (frame_end) begin
-                    frame_next = frame + 3'd1;
-                    if (frame == LAST_FRAME && stop_request) begin
+                    frame_next = frame + 4'd1;
+                    if (frame == LAST_FINE && stop_request) begin
                         mode_next = STOP;
                         slot_next = hold_slot;
-                    end else if (frame == LAST_FRAME) begin
+                    end else if (frame == LAST_FINE) begin
                         mode_next = CONTINUOUS;
                     end
                 end
             end
             CONTINUOUS: begin
+                if (slot_end && stop_request) begin
+                    mode_next = STOP;
+                    slot_next = hold_slot;
+                end else if (relock_request) begin
+                    mode_next = COARSE;
+                end
+            end
+            UNLOCKED: begin
                 if (slot_end && stop_request) begin
                     mode_next = STOP;
                     slot_next = hold_slot;
@@ -169,7 +206,10 @@ module sequencer (
             default: mode_next = CALIBRATE;
         endcase
 
-        // a trip of the limit detector starts a pass as a cal request does
+        // A coarse relock that gives up starts a pass as a cal request does,
+        // or after three such passes scans on unlocked.
+        if (give_up)
+            mode_next = UNLOCKED;
         if (cal_request || auto_request) begin
             mode_next  = CALIBRATE;
             phase_next = 2'd0;
@@ -202,7 +242,7 @@ module sequencer (
         if (!reset_n) begin
             mode       <= CALIBRATE;
             slot_count <= 5'd0;
-            frame      <= 3'd0;
+            frame      <= 4'd0;
         end else begin
             mode       <= mode_next;
             slot_count <= slot_next;
@@ -215,66 +255,66 @@ module sequencer (
         else          pass_count <= pass_next;
     end
 
-    // ---- limit detector and automatic calibration pass -----------------------
+    // ---- range detector and recovery ---------------------------------------
     // The detector's comparators are strobed by the falling clk edge that
     // closes the window in slot 0 and hold their decision until the next one.
     // They are read on the rising edge that ends slot 1's phase 0, 146 ns after
-    // the strobe, which leaves the latches time to resolve a HOLD that sits on
-    // a threshold, and judged on the edge after it (end of phase 1), where a
-    // trip starts the pass as a cal request would. Only windows of continuous
-    // scan count (valid is high there); any other mode clears both runs.
-    // A pass has relocked once sixteen counted windows in a row are clear of
-    // both limits. After three automatic passes with no relock between them
-    // the next trip raises alarm instead of a fourth pass, and scanning goes
-    // on until reset or cal.
-    logic       armed;
-    logic       strobe;
-    logic       judged;
-    logic       judge;
-    logic       limit_seen;
-    logic       trip;
-    logic       relocked;
-    logic [1:0] limit_run;
-    logic [4:0] clear_run;
+    // the strobe, which leaves the latches time to resolve a COL that sits on a
+    // threshold, and judged on the edge that ends slot 1. Only the coarse part
+    // and continuous scan are judged, never the fine part. A coarse relock
+    // ends at the frame end after eight closes in range in a row, and gives up
+    // at any close out of range from its sixteenth on. In continuous scan two
+    // closes out of range in a row start a coarse relock, with no pass.
+    logic       judged_mode;
+    logic       read_range;
+    logic       verdict;
+    logic       out_of_range;
+    logic [4:0] closes;
+    logic [3:0] in_range_run;
+    logic [1:0] out_of_range_run;
     logic [1:0] auto_passes;
     logic       detector_clk;
 
-    assign armed        = mode == CONTINUOUS;
-    assign strobe       = armed && slot_count == 5'd1 && phase == 2'd0;
-    assign judge        = armed && judged;
-    assign trip         = judge && limit_seen && limit_run == LAST_TRIP;
-    assign relocked     = judge && !limit_seen && clear_run == LOCK_WINDOWS - 5'd1;
-    assign auto_request = trip && !alarm && auto_passes != RETRIES;
+    assign judged_mode    = mode == COARSE || mode == CONTINUOUS;
+    assign read_range     = judged_mode && slot_count == 5'd1 && phase == 2'd0;
+    assign verdict        = judged_mode && slot_count == 5'd1 && slot_end;
+    assign coarse_done    = in_range_run == IN_RANGE_CLOSES;
+    assign relock_request = verdict && mode == CONTINUOUS && out_of_range &&
+                            out_of_range_run == OUT_OF_RANGE - 2'd1;
+    assign give_up        = verdict && mode == COARSE && out_of_range && closes >= COARSE_LIMIT - 5'd1;
+    assign auto_request   = give_up && auto_passes != RETRIES;
 
-    // While scanning the detector is clocked only on the strobe, the judgement
-    // and a cal request. Outside continuous scan its runs are cleared on the
-    // slot edges, which every disarmed stretch contains before it is armed again.
-    clock_gate detector_gate (.clk(clk), .enable(strobe | judged | cal_request | (~armed & slot_edge)),
+    // Clocked on the read, the verdict, a mode change and a cal request; every
+    // mode change clears the runs, so each relock and each scan counts afresh.
+    clock_gate detector_gate (.clk(clk),
+                              .enable(read_range | cal_request | (slot_edge & (verdict | mode_next != mode))),
                               .gated_clk(detector_clk));
 
     always_ff @(posedge detector_clk or negedge reset_n) begin
         if (!reset_n) begin
-            judged      <= 1'b0;
-            limit_seen  <= 1'b0;
-            limit_run   <= 2'd0;
-            clear_run   <= 5'd0;
-            auto_passes <= 2'd0;
-            alarm       <= 1'b0;
+            out_of_range     <= 1'b0;
+            closes           <= 5'd0;
+            in_range_run     <= 4'd0;
+            out_of_range_run <= 2'd0;
+            auto_passes      <= 2'd0;
+            alarm            <= 1'b0;
         end else begin
-            judged <= strobe;
-            if (strobe)
-                limit_seen <= lim_hi | lim_lo;
+            if (read_range)
+                out_of_range <= range_hi | range_lo;
 
-            if (!armed) begin
-                limit_run <= 2'd0;
-                clear_run <= 5'd0;
-            end else if (judge && limit_seen) begin
-                limit_run <= limit_run + 2'd1;
-                clear_run <= 5'd0;
-            end else if (judge) begin
-                limit_run <= 2'd0;
-                if (clear_run != LOCK_WINDOWS)
-                    clear_run <= clear_run + 5'd1;
+            if (slot_edge && mode_next != mode) begin
+                closes           <= 5'd0;
+                in_range_run     <= 4'd0;
+                out_of_range_run <= 2'd0;
+            end else if (verdict && mode == COARSE) begin
+                if (closes != COARSE_LIMIT)
+                    closes <= closes + 5'd1;
+                if (out_of_range)
+                    in_range_run <= 4'd0;
+                else if (!coarse_done)
+                    in_range_run <= in_range_run + 4'd1;
+            end else if (verdict) begin
+                out_of_range_run <= out_of_range ? out_of_range_run + 2'd1 : 2'd0;
             end
 
             if (cal_request) begin
@@ -282,9 +322,9 @@ module sequencer (
                 alarm       <= 1'b0;
             end else if (auto_request) begin
                 auto_passes <= auto_passes + 2'd1;
-            end else if (trip) begin
+            end else if (give_up) begin
                 alarm       <= 1'b1;
-            end else if (relocked) begin
+            end else if (slot_edge && mode == COARSE && mode_next == FINE) begin
                 auto_passes <= 2'd0;
             end
         end
@@ -292,21 +332,27 @@ module sequencer (
 
     // ---- registered outputs ------------------------------------------------
     // The selects and the code are registered, so that a decoder glitch
-    // never reaches a row driver or the DAC.
-    logic [4:0] code_slot;
-    logic       scanning_next;
-    logic       cal_open;
-    logic       settling;
-    logic       window_rise;
-    logic       window_fall;
-    logic       early_select;
+    // never reaches a row driver or the DAC. The coarse part selects the
+    // calibration row in slot 16 too, so both windows see COL settled on it.
+    logic [4:0]  select_row;
+    logic [4:0]  code_slot;
+    logic        scanning_next;
+    logic        cal_open;
+    logic        settling;
+    logic        window_rise;
+    logic        window_fall;
+    logic        early_select;
+    logic [1:0]  window_start;
     logic [16:0] sel_n_slot;
     logic [4:0]  code_slot_reg;
     logic        sample_slot;
 
-    assign code_slot     = mode_next == RELEASE ? 5'd0 : slot_next;
-    assign scanning_next = mode_next == RELOCK || mode_next == CONTINUOUS;
+    assign select_row    = mode_next == COARSE && slot_next == LAST_SLOT ? 5'd0 : slot_next;
+    assign code_slot     = mode_next == RELEASE ? 5'd0 : select_row;
+    assign scanning_next = scans(mode_next);
+    assign window_start  = mode_next == COARSE ? COARSE_START : WINDOW_START;
 
+    // A stop keeps valid as it entered: high after a relock, low when unlocked.
     always_ff @(posedge slot_clk or negedge reset_n) begin
         if (!reset_n) begin
             sel_n_slot    <= ~17'd1;
@@ -315,9 +361,10 @@ module sequencer (
             cal_open      <= 1'b1;
             settling      <= 1'b0;
         end else begin
-            sel_n_slot    <= mode_next == RELEASE ? '1 : ~(17'd1 << slot_next);
+            sel_n_slot    <= mode_next == RELEASE ? '1 : ~(17'd1 << select_row);
             code_slot_reg <= row_code[code_slot];
-            valid         <= mode_next == CONTINUOUS || mode_next == STOP;
+            valid         <= mode_next == CONTINUOUS ||
+                             (mode_next == STOP && (mode == STOP ? valid : mode != UNLOCKED));
             cal_open      <= mode_next == CALIBRATE;
             settling      <= mode_next == RELEASE && frame_next != LAST_RELEASE;
         end
@@ -329,15 +376,13 @@ module sequencer (
             window_rise <= 1'b0;
         end else begin
             sample_slot <= phase_next == 2'd3;
-            window_rise <= scanning_next && slot_next == 5'd0 && (phase_next == 2'd3 || mode_next == RELOCK);
+            window_rise <= scanning_next && slot_next == 5'd0 && phase_next >= window_start;
         end
     end
 
     // ---- servo window ------------------------------------------------------
     // A negedge flop closes the window half a clk period into phase 3, so that
-    // the next select step never reaches the hold capacitor. In relock the
-    // window spans the whole of slot 0, which corrects most of the common
-    // select step in each frame instead of a fifth of it.
+    // the next select step never reaches the hold capacitor.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) window_fall <= 1'b0;
         else          window_fall <= window_rise & sample_slot;
@@ -351,9 +396,7 @@ module sequencer (
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) early_select <= 1'b0;
         else          early_select <= slot_end && slot_count == LAST_SLOT &&
-                                      (mode == RELOCK || mode == CONTINUOUS) &&
-                                      (mode_next == RELOCK || mode_next == CONTINUOUS) &&
-                                      slot_next == 5'd0;
+                                      scans(mode) && scans(mode_next) && slot_next == 5'd0;
     end
 
     assign sel_n  = early_select ? ~17'd1 : sel_n_slot;

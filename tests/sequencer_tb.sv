@@ -9,8 +9,15 @@ module sequencer_tb;
     localparam int      SLOTS      = 17;
     localparam int      UNIT       = 256;
     localparam int      SHORT_PASS = 2;
-    localparam int      RELOCK     = 8;
+    localparam int      COARSE     = 8;
+    localparam int      FINE       = 10;
+    localparam int      LIMIT      = 16;
     localparam int      RELEASE    = 5;
+
+    // what came before a frame's slot 0
+    localparam int      AFTER_RELEASE = 0;
+    localparam int      AFTER_COARSE  = 1;
+    localparam int      AFTER_SCAN    = 2;
 
     logic        clk      = 1'b0;
     logic        rst_n    = 1'b1;
@@ -20,8 +27,8 @@ module sequencer_tb;
     logic        cfg_we   = 1'b0;
     logic [4:0]  cfg_addr = 5'd0;
     logic [7:0]  cfg_data = 8'd0;
-    logic        lim_hi   = 1'b0;
-    logic        lim_lo   = 1'b0;
+    logic        range_hi = 1'b0;
+    logic        range_lo = 1'b0;
     logic [16:0] sel_n;
     logic [4:0]  code;
     logic        win;
@@ -33,6 +40,8 @@ module sequencer_tb;
 
     logic [4:0]  expected_code [0:16];
     bit          expected_alarm = 1'b0;
+    bit          col_high      = 1'b0;
+    bit          wander        = 1'b0;
     int          checks        = 0;
     int          mismatches    = 0;
     bit          watch_unknown = 1'b0;
@@ -57,6 +66,20 @@ module sequencer_tb;
     always @(negedge win) window_fall = $realtime;
     always @(sel_n)       sel_change  = $realtime;
     always @(code)        code_change = $realtime;
+
+    // ---- range detector ----------------------------------------------------
+    // strobed as the window closes, held until the next close
+    always @(negedge win) range_hi = col_high;
+
+    // ---- stop_row moved across every slot edge -------------------------------
+    logic [4:0] wander_row;
+
+    always @(negedge clk)
+        if (wander && sample) begin
+            wander_row = stop_row;
+            #(HALF - 0.1) stop_row = wander_row + 5'd7;
+            #0.2 stop_row = wander_row;
+        end
 
     // ---- unknown outputs ---------------------------------------------------
     always @(sel_n, code, win, pr_cal, slot, sample, valid, alarm)
@@ -164,47 +187,53 @@ module sequencer_tb;
         end
     endtask
 
-    // after_scan: slot 16 of a scanned frame came just before, so the
-    // calibration row was selected early. early_at_end: this frame's slot 16
-    // hands over to a scanned slot 0.
-    task automatic check_frame(input bit expect_valid, input bit after_scan = 1'b1,
-                               input bit early_at_end = 1'b1);
+    // after: what preceded slot 0. early_at_end: this frame's slot 16 hands
+    // over to a scanned slot 0. coarse: the calibration row is selected in
+    // slot 16 too, and the window opens at phase 1 instead of phase 2.
+    task automatic check_frame(input bit expect_valid, input int after = AFTER_SCAN,
+                               input bit early_at_end = 1'b1, input bit coarse = 1'b0);
         int opens;
+        int start;
+        int row_selected;
         opens = window_opens;
+        start = coarse ? 1 : 2;
         for (int row = 0; row < SLOTS; row++) begin
+            row_selected = coarse && row == SLOTS - 1 ? 0 : row;
             for (int phase = 0; phase < 4; phase++) begin
                 edges(1);
                 check(slot == row, $sformatf("slot %0d phase %0d: slot number", row, phase));
-                check(sel_n == selected(row), $sformatf("slot %0d phase %0d: select", row, phase));
-                check(code == expected_code[row], $sformatf("slot %0d phase %0d: code", row, phase));
+                check(sel_n == selected(row_selected), $sformatf("slot %0d phase %0d: select", row, phase));
+                check(code == expected_code[row_selected], $sformatf("slot %0d phase %0d: code", row, phase));
                 check(sample == (phase == 3), $sformatf("slot %0d phase %0d: sample", row, phase));
                 check(!pr_cal, "scanning: pseudo-resistors high");
                 check(valid == expect_valid, $sformatf("slot %0d phase %0d: valid", row, phase));
                 check(alarm == expected_alarm, $sformatf("slot %0d phase %0d: alarm", row, phase));
-                check(win == (row == 0 && (phase == 3 || !expect_valid)),
+                check(win == (row == 0 && phase >= start),
                       $sformatf("slot %0d phase %0d: window", row, phase));
-                if (phase == 0 && row == 0 && after_scan)
+                if (phase == 0 && row == 0 && after == AFTER_SCAN)
                     check(sel_change == fall_before_rise, "calibration row selected at slot 16's last falling edge");
+                else if (phase == 0 && row == 0 && after == AFTER_COARSE)
+                    check(sel_change < last_rise, "calibration row kept from the coarse slot 16");
                 else if (phase == 0)
                     check(sel_change == last_rise, "select changes at the phase 0 edge");
                 else
                     check(code_change < last_rise, "code changes with the select only");
-                if (row == 0 && phase == 0 && !expect_valid)
-                    check(window_rise == last_rise, "relock window opens with the slot 0 select");
+                if (row == 0 && phase == start)
+                    check(window_rise == last_rise, $sformatf("window opens at the phase %0d edge of slot 0", start));
                 if (row == SLOTS - 1 && phase == 3) begin
                     @(negedge clk);
                     #1;
                     if (early_at_end) begin
                         check(sel_n == selected(0) && code == expected_code[0] && slot == row,
                               "slot 16: calibration row and code selected at the phase 3 falling edge");
-                        check(sel_change == last_fall && !sample, "slot 16: sample ends with the early select");
+                        check(!sample, "slot 16: sample ends at the phase 3 falling edge");
+                        if (!coarse)
+                            check(sel_change == last_fall, "slot 16: early select at the phase 3 falling edge");
                     end else begin
                         check(sel_n == selected(row) && sample, "slot 16: held to its end before a stop");
                     end
                 end
                 if (row == 0 && phase == 3) begin
-                    if (expect_valid)
-                        check(window_rise == last_rise, "window opens at the phase 3 edge of slot 0");
                     @(negedge clk);
                     #1;
                     check(!win && window_fall == last_fall, "window closes at the next falling edge");
@@ -214,11 +243,52 @@ module sequencer_tb;
         check(window_opens == opens + 1, "one window a frame");
     endtask
 
+    task automatic expect_coarse(input int frames, input int after);
+        for (int frame = 0; frame < frames; frame++)
+            check_frame(1'b0, frame == 0 ? after : AFTER_COARSE, 1'b1, 1'b1);
+    endtask
+
+    task automatic expect_fine_and_scan();
+        for (int frame = 0; frame < FINE; frame++)
+            check_frame(1'b0, frame == 0 ? AFTER_COARSE : AFTER_SCAN);
+        check_frame(1'b1);
+    endtask
+
     task automatic expect_relock_and_scan();
         expect_release();
-        for (int frame = 0; frame < RELOCK; frame++)
-            check_frame(1'b0, frame > 0);
-        check_frame(1'b1);
+        expect_coarse(COARSE, AFTER_RELEASE);
+        expect_fine_and_scan();
+    endtask
+
+    // From slot 16 of the frame whose close was the first out of range: the
+    // second is judged when the next slot 1 ends, and the relock starts there.
+    task automatic expect_relock_start();
+        wait_slot_start(1);
+        edges(3);
+        check(valid && slot == 5'd1, "relock: slot 1 scanned with valid high");
+        edges(1);
+        check(!valid && !pr_cal && slot == 5'd2 && sel_n == selected(2),
+              "relock: valid falls at slot 2 after two closes out of range");
+        wait_slot_start(16);
+        check(sel_n == selected(0) && code == expected_code[0] && !valid,
+              "relock: calibration row selected in the coarse slot 16");
+        edges(3);
+    endtask
+
+    // The coarse part gives up at its sixteenth close out of range, when slot 1
+    // of that frame ends: a pass, or alarm and an unlocked scan.
+    task automatic expect_give_up(input int after, input bit starts_pass);
+        expect_coarse(LIMIT - 1, after);
+        edges(8);
+        check(slot == 5'd1 && !valid && !pr_cal, "give up: slot 1 of the last coarse frame");
+        edges(1);
+        if (starts_pass) begin
+            check_calibration_state("automatic pass");
+        end else begin
+            expected_alarm = 1'b1;
+            check(alarm && !valid && !pr_cal && slot == 5'd2 && sel_n == selected(2),
+                  "third failed relock: alarm raised, scanning on");
+        end
     endtask
 
     task automatic check_stopped(input int row, input int frames);
@@ -233,25 +303,6 @@ module sequencer_tb;
             check(sample == (edge_count % 4 == 3), "stop: sample in phase 3");
         end
         check(window_opens == opens, "stop: window never opens");
-    endtask
-
-    // The detector reads the limits at the end of slot 1's phase 0 of every
-    // scanned frame and trips one clk later, in the frame whose window is the
-    // fourth at a limit. frames: whole frames scanned before that one.
-    task automatic expect_trip(input int frames, input bit starts_pass);
-        for (int frame = 0; frame < frames; frame++)
-            check_frame(1'b1);
-        wait_slot_start(1);
-        edges(1);
-        check(valid && slot == 5'd1 && sel_n == selected(1), "trip: slot 1 scanned up to the trip");
-        edges(1);
-        if (starts_pass) begin
-            check_calibration_state("automatic pass");
-        end else begin
-            expected_alarm = 1'b1;
-            check(valid && alarm && slot == 5'd1 && sel_n == selected(1),
-                  "third failed pass: alarm raised, scanning on");
-        end
     endtask
 
     // ---- sequence ----------------------------------------------------------
@@ -297,13 +348,15 @@ module sequencer_tb;
         expect_pass(SHORT_PASS, 2);
         expect_relock_and_scan();
 
-        // stop on row 9 from the next slot
+        // stop on row 9 from the next slot, stop_row moving across the slot edges
         stop_row = 5'd9;
         wait_slot_start(3);
         #10 stop = 1'b1;
         edges(3);
+        wander = 1'b1;
         check(slot == 5'd3 && sel_n == selected(3), "stop: request slot runs to its end");
         check_stopped(9, 3);
+        wander = 1'b0;
         @(negedge clk);
         stop = 1'b0;
         edges(2);
@@ -313,7 +366,7 @@ module sequencer_tb;
         expect_pass(SHORT_PASS, 0);
         expect_relock_and_scan();
 
-        // stop held through a reset
+        // stop held through a reset, stop_row moving through the relock
         stop_row = 5'd12;
         stop     = 1'b1;
         assert_reset();
@@ -328,10 +381,13 @@ module sequencer_tb;
                 write_register(5'd17, 8'(SHORT_PASS));
             end
         join
+        wander = 1'b1;
         expect_release();
-        for (int frame = 0; frame < RELOCK; frame++)
-            check_frame(1'b0, frame > 0, frame < RELOCK - 1);
+        expect_coarse(COARSE, AFTER_RELEASE);
+        for (int frame = 0; frame < FINE; frame++)
+            check_frame(1'b0, frame == 0 ? AFTER_COARSE : AFTER_SCAN, frame < FINE - 1);
         check_stopped(12, 2);
+        wander = 1'b0;
         @(negedge clk);
         stop = 1'b0;
         edges(3);
@@ -339,21 +395,89 @@ module sequencer_tb;
         expect_pass(SHORT_PASS, 0);
         expect_relock_and_scan();
 
-        // automatic passes with HOLD held at a limit, then alarm
-        lim_hi = 1'b1;
-        expect_trip(3, 1'b1);
-        for (int retry = 0; retry < 3; retry++) begin
-            expect_pass(SHORT_PASS, 0);
-            expect_relock_and_scan();
-            expect_trip(2, retry < 2);
-        end
+        // one close out of range starts nothing
+        wait_slot_start(5);
+        col_high = 1'b1;
+        @(negedge win);
+        col_high = 1'b0;
         wait_slot_start(16);
         edges(3);
         check_frame(1'b1);
         check_frame(1'b1);
 
+        // two closes out of range start a coarse relock with no pass, and the
+        // fine part never judges the detector
+        wait_slot_start(5);
+        col_high = 1'b1;
+        @(negedge win);
+        wait_slot_start(16);
+        expect_relock_start();
+        col_high = 1'b0;
+        expect_coarse(COARSE, AFTER_COARSE);
+        col_high = 1'b1;
+        for (int frame = 0; frame < FINE; frame++)
+            check_frame(1'b0, frame == 0 ? AFTER_COARSE : AFTER_SCAN);
+        col_high = 1'b0;
+        check_frame(1'b1);
+        check_frame(1'b1);
+
+        // in range from the twelfth close: the coarse part runs past its limit
+        wait_slot_start(5);
+        col_high = 1'b1;
+        @(negedge win);
+        wait_slot_start(16);
+        expect_relock_start();
+        expect_coarse(12, AFTER_COARSE);
+        col_high = 1'b0;
+        expect_coarse(COARSE, AFTER_COARSE);
+        expect_fine_and_scan();
+
+        // out of range to the limit: an automatic pass, whose relock clears the count
+        wait_slot_start(5);
+        col_high = 1'b1;
+        @(negedge win);
+        wait_slot_start(16);
+        expect_relock_start();
+        expect_give_up(AFTER_COARSE, 1'b1);
+        col_high = 1'b0;
+        expect_pass(SHORT_PASS, 0);
+        expect_relock_and_scan();
+
+        // out of range for good: three automatic passes whose relocks fail,
+        // then alarm and an unlocked scan
+        wait_slot_start(5);
+        col_high = 1'b1;
+        @(negedge win);
+        wait_slot_start(16);
+        expect_relock_start();
+        expect_give_up(AFTER_COARSE, 1'b1);
+        for (int retry = 0; retry < 3; retry++) begin
+            expect_pass(SHORT_PASS, 0);
+            expect_release();
+            expect_give_up(AFTER_RELEASE, retry < 2);
+        end
+        wait_slot_start(16);
+        edges(3);
+        check_frame(1'b0);
+        check_frame(1'b0);
+
+        // alarm through a stop: the relock after its pass fails with no pass
+        stop_row = 5'd6;
+        wait_slot_start(3);
+        #10 stop = 1'b1;
+        edges(3);
+        edges(1);
+        check(slot == 5'd6 && sel_n == selected(6) && !valid && alarm, "stop while unlocked: row 6, valid low");
+        @(negedge clk);
+        stop = 1'b0;
+        edges(3);
+        check_calibration_state("stop exit unlocked");
+        expect_pass(SHORT_PASS, 0);
+        expect_release();
+        expect_give_up(AFTER_RELEASE, 1'b0);
+
         // cal clears alarm
-        lim_hi = 1'b0;
+        col_high = 1'b0;
         wait_slot_start(4);
         #10 cal = 1'b1;
         edges(2);
@@ -364,6 +488,25 @@ module sequencer_tb;
         @(negedge clk);
         cal = 1'b0;
         expect_pass(SHORT_PASS, 2);
+        expect_relock_and_scan();
+
+        // reset clears alarm
+        wait_slot_start(5);
+        col_high = 1'b1;
+        @(negedge win);
+        wait_slot_start(16);
+        expect_relock_start();
+        expect_give_up(AFTER_COARSE, 1'b1);
+        for (int retry = 0; retry < 3; retry++) begin
+            expect_pass(SHORT_PASS, 0);
+            expect_release();
+            expect_give_up(AFTER_RELEASE, retry < 2);
+        end
+        col_high = 1'b0;
+        assert_reset();
+        @(negedge clk);
+        rst_n = 1'b1;
+        expect_pass(120, 2);
         expect_relock_and_scan();
 
         $display("sequencer_tb: %0d checks, %0d mismatches", checks, mismatches);

@@ -39,7 +39,7 @@ NETLIST = """\
 module other (a);
  input a;
 endmodule
-module sequencer (clk, rst_n, cal, stop, stop_row, cfg_we, cfg_addr, cfg_data, code, slot, valid, lim_hi, alarm);
+module sequencer (clk, rst_n, cal, stop, stop_row, cfg_we, cfg_addr, cfg_data, code, slot, valid, range_hi, alarm);
  input clk;
  input rst_n;
  input cal;
@@ -51,7 +51,7 @@ module sequencer (clk, rst_n, cal, stop, stop_row, cfg_we, cfg_addr, cfg_data, c
  output [4:0] code;
  output [4:0] slot;
  output valid;
- input lim_hi;
+ input range_hi;
  output alarm;
  wire _000_;
 endmodule
@@ -98,12 +98,12 @@ def test_power_known_answer():
 
 
 def test_power_printed_in_microwatts(capsys):
-    seqpower.print_power(sta.power_groups(POWER), ["lim_hi"])
+    seqpower.print_power(sta.power_groups(POWER), ["range_hi"])
     printed = capsys.readouterr()
     assert "seq_uw = 149.046\n" in printed.out
     assert "seq_clock_uw = 72.489\n" in printed.out
     assert "seq_sequential_uw = 67.248\n" in printed.out
-    assert "lim_hi" in printed.err
+    assert "range_hi" in printed.err
 
 
 @pytest.mark.parametrize("damage", [
@@ -165,8 +165,8 @@ def test_ports_of_one_module():
 
 def test_new_inputs_tied_low_and_new_outputs_open():
     text, tied = seqpower.port_connections(sta.ports(NETLIST, "sequencer"))
-    assert tied == ["lim_hi"]
-    assert ".lim_hi(1'd0)" in text
+    assert tied == ["range_hi"]
+    assert ".range_hi(1'd0)" in text
     assert ".alarm()" in text
     assert ".cfg_data(cfg_data)" in text
 

@@ -13,20 +13,26 @@ RTL = ROOT / "rtl" / "sequencer.sv"
 sys.path.insert(0, str(LOGIC))
 
 from column import ColumnModel                          # noqa: E402
-from reference import (ADDR_LENGTH, CALIBRATE, CONTINUOUS, RELEASE, RELOCK,  # noqa: E402
-                       Inputs, SequencerReference)
+from reference import (ADDR_LENGTH, CALIBRATE, COARSE, CONTINUOUS, FINE, RELEASE,  # noqa: E402
+                       STOP, UNLOCKED, Inputs, SequencerReference)
+
+FRAME = 68
 
 
 # ---- reference: known answers from the datasheet's timing ------------------------------
 def run_reference(reference, inputs, edges):
-    """Ports after each rising and each falling edge."""
+    """Position and ports after each rising and each falling edge."""
     trace = []
     for _ in range(edges):
-        reference.rising_edge(inputs)
-        trace.append(("rising", reference.position.mode, reference.outputs()))
-        reference.falling_edge(inputs)
-        trace.append(("falling", reference.position.mode, reference.outputs()))
+        for edge, step in (("rising", reference.rising_edge), ("falling", reference.falling_edge)):
+            step(inputs)
+            where = reference.position
+            trace.append((edge, where.mode, where.slot, where.phase, reference.outputs()))
     return trace
+
+
+def rising_modes(reference, inputs, edges):
+    return [mode for edge, mode, *_ in run_reference(reference, inputs, edges) if edge == "rising"]
 
 
 def scanning_reference(length=1):
@@ -34,102 +40,165 @@ def scanning_reference(length=1):
     inputs = Inputs(rst_n=1)
     run_reference(reference, inputs, 3)
     run_reference(reference, Inputs(cfg_we=1, cfg_addr=ADDR_LENGTH, cfg_data=length), 1)
+    while reference.position.mode != CONTINUOUS:
+        run_reference(reference, inputs, 1)
+    run_reference(reference, inputs, 2 * FRAME)
     return reference, inputs
 
 
-def test_reference_pass_release_and_relock_lengths():
-    reference, inputs = scanning_reference(length=1)
-    modes = [mode for edge, mode, _ in run_reference(reference, inputs, 2000) if edge == "rising"]
+def until_slot(reference, inputs, slot, phase=0):
+    while not (reference.position.slot == slot and reference.position.phase == phase):
+        run_reference(reference, inputs, 1)
+
+
+def test_reference_pass_release_coarse_and_fine_lengths():
+    reference = SequencerReference()
+    inputs = Inputs(rst_n=1)
+    run_reference(reference, inputs, 3)
+    run_reference(reference, Inputs(cfg_we=1, cfg_addr=ADDR_LENGTH, cfg_data=1), 1)
+    modes = rising_modes(reference, inputs, 3000)
     # two active edges of the pass already spent, one of them by the write
     assert modes.index(RELEASE) == 256 - 2 - 1
-    assert modes.index(RELOCK) - modes.index(RELEASE) == 5 * 68
-    assert modes.index(CONTINUOUS) - modes.index(RELOCK) == 8 * 68
+    assert modes.index(COARSE) - modes.index(RELEASE) == 5 * FRAME
+    assert modes.index(FINE) - modes.index(COARSE) == 8 * FRAME
+    assert modes.index(CONTINUOUS) - modes.index(FINE) == 10 * FRAME
 
 
-def test_reference_window_is_half_a_clk_in_phase_3_of_slot_0():
+def test_reference_windows_of_the_coarse_part_and_of_continuous_scan():
+    reference = SequencerReference()
+    inputs = Inputs(rst_n=1)
+    run_reference(reference, inputs, 3)
+    run_reference(reference, Inputs(cfg_we=1, cfg_addr=ADDR_LENGTH, cfg_data=1), 1)
+    while reference.position.mode != COARSE:
+        run_reference(reference, inputs, 1)
+    coarse = [(edge, slot, phase) for edge, _, slot, phase, ports in run_reference(reference, inputs, FRAME)
+              if ports["win"]]
+    assert coarse == [("rising", 0, 1), ("falling", 0, 1), ("rising", 0, 2), ("falling", 0, 2), ("rising", 0, 3)]
     reference, inputs = scanning_reference()
-    run_reference(reference, inputs, 2000)
-    assert reference.position.mode == CONTINUOUS
-    trace = run_reference(reference, inputs, 68 * 3)
-    opened = [(index, edge) for index, (edge, _, ports) in enumerate(trace) if ports["win"]]
-    assert len(opened) == 3
-    for index, edge in opened:
-        assert edge == "rising"
-        assert trace[index][2]["slot"] == 0 and trace[index][2]["sample"] == 1
+    scan = [(edge, slot, phase) for edge, _, slot, phase, ports in run_reference(reference, inputs, FRAME)
+            if ports["win"]]
+    assert scan == [("rising", 0, 2), ("falling", 0, 2), ("rising", 0, 3)]
 
 
-def test_reference_selects_calibration_row_after_slot_16_read():
+def test_reference_coarse_part_selects_the_calibration_row_in_slot_16():
+    reference = SequencerReference()
+    inputs = Inputs(rst_n=1)
+    run_reference(reference, inputs, 3)
+    run_reference(reference, Inputs(cfg_we=1, cfg_addr=ADDR_LENGTH, cfg_data=1), 1)
+    while reference.position.mode != COARSE:
+        run_reference(reference, inputs, 1)
+    slot16 = [ports for edge, mode, slot, *_, ports in run_reference(reference, inputs, FRAME) if slot == 16]
+    assert len(slot16) == 8 and all(ports["sel_n"] == 0x1FFFE for ports in slot16)
     reference, inputs = scanning_reference()
-    run_reference(reference, inputs, 2000)
-    trace = run_reference(reference, inputs, 68)
-    early = [ports for edge, _, ports in trace if ports["slot"] == 16 and ports["sel_n"] == 0x1FFFE]
+    trace = run_reference(reference, inputs, FRAME)
+    early = [ports for _, _, slot, _, ports in trace if slot == 16 and ports["sel_n"] == 0x1FFFE]
     assert len(early) == 1 and early[0]["sample"] == 0
 
 
-def test_reference_trips_on_the_fourth_window_at_either_limit():
-    for limit in ("lim_hi", "lim_lo"):
+def test_reference_relock_after_two_closes_out_of_range_not_one():
+    for limit in ("range_hi", "range_lo"):
         reference, inputs = scanning_reference()
-        run_reference(reference, inputs, 2000)
-        at_limit = Inputs(rst_n=1, **{limit: 1})
-        rising = [mode for edge, mode, _ in run_reference(reference, at_limit, 4 * 68) if edge == "rising"]
-        calibrating = rising.index(CALIBRATE)
-        assert 3 * 68 < calibrating < 4 * 68
-        assert reference.auto_passes == 1 and not reference.alarm
+        until_slot(reference, inputs, 5)
+        out = Inputs(rst_n=1, **{limit: 1})
+        assert COARSE not in rising_modes(reference, out, FRAME) + rising_modes(reference, inputs, 4 * FRAME)
+        until_slot(reference, inputs, 5)
+        modes = rising_modes(reference, out, 3 * FRAME)
+        start = modes.index(COARSE)
+        # from slot 5 to slot 2 of the second frame after it
+        assert start == 12 * 4 + FRAME + 2 * 4 - 1
+        assert CALIBRATE not in modes and reference.outputs()["valid"] == 0
 
 
-def test_reference_alarm_after_three_passes_and_cal_clears_it():
+def test_reference_gives_up_at_the_sixteenth_close_out_of_range():
     reference, inputs = scanning_reference()
-    run_reference(reference, inputs, 2000)
-    at_limit = Inputs(rst_n=1, lim_hi=1)
+    out = Inputs(rst_n=1, range_lo=1)
+    modes = rising_modes(reference, out, 20 * FRAME)
+    start = modes.index(COARSE)
+    assert modes.index(CALIBRATE) - start == 16 * FRAME
+    assert reference.auto_passes == 1 and not reference.alarm
+
+
+def test_reference_in_range_at_its_limit_relocks_with_no_pass():
+    reference, inputs = scanning_reference()
+    out = Inputs(rst_n=1, range_hi=1)
+    until_slot(reference, inputs, 5)
+    modes = rising_modes(reference, out, 14 * FRAME)
+    modes += rising_modes(reference, inputs, 30 * FRAME)
+    assert CALIBRATE not in modes
+    assert modes.index(FINE) - modes.index(COARSE) > 16 * FRAME
+
+
+def test_reference_alarm_after_three_failed_relocks_and_cal_clears_it():
+    reference, inputs = scanning_reference()
+    out = Inputs(rst_n=1, range_hi=1)
     passes = 0
-    for _ in range(4 * 1500):
+    for _ in range(4 * 3000):
         before = reference.position.mode
-        run_reference(reference, at_limit, 1)
-        passes += before == CONTINUOUS and reference.position.mode == CALIBRATE
-    assert passes == 3 and reference.alarm and reference.position.mode == CONTINUOUS
+        run_reference(reference, out, 1)
+        passes += before != CALIBRATE and reference.position.mode == CALIBRATE
+    assert passes == 3 and reference.alarm and reference.position.mode == UNLOCKED
+    assert reference.outputs()["valid"] == 0
     run_reference(reference, Inputs(rst_n=1, cal=1), 3)
     assert not reference.alarm and reference.auto_passes == 0
 
 
-def test_reference_relock_needs_sixteen_clear_windows():
+def test_reference_relock_in_range_clears_the_count():
     reference, inputs = scanning_reference()
-    run_reference(reference, inputs, 2000)
-    run_reference(reference, Inputs(rst_n=1, lim_lo=1), 4 * 68)
+    run_reference(reference, Inputs(rst_n=1, range_hi=1), 20 * FRAME)
     assert reference.auto_passes == 1
-    while reference.position.mode != CONTINUOUS:
+    while reference.position.mode != FINE:
         run_reference(reference, inputs, 1)
-    run_reference(reference, inputs, 15 * 68)
-    assert reference.auto_passes == 1
-    run_reference(reference, inputs, 68)
     assert reference.auto_passes == 0
 
 
+def test_reference_takes_stop_row_with_the_synchronised_request():
+    reference, inputs = scanning_reference()
+    until_slot(reference, inputs, 3)
+    run_reference(reference, Inputs(rst_n=1, stop=1, stop_row=9), 3)
+    assert reference.held_row == 9
+    while reference.position.mode != STOP:
+        run_reference(reference, Inputs(rst_n=1, stop=1, stop_row=2), 1)
+    run_reference(reference, Inputs(rst_n=1, stop=1, stop_row=2), FRAME)
+    assert reference.position.slot == 9 and reference.outputs()["valid"] == 1
+
+
 # ---- column model ------------------------------------------------------------------------------
-def column_after_step(step_mv, windows):
+def column_after(step_mv, half_periods, fault_mv=0.0):
     column = ColumnModel()
     column.supply_mv += step_mv
-    for _ in range(windows):
+    column.fault_mv = fault_mv
+    for _ in range(half_periods):
         column.half_period(window_open=True, pseudo_resistors_low=False)
-        column.strobe()
+    column.strobe()
     return column
 
 
-def test_column_30mv_step_reaches_the_limit_of_its_sign():
-    assert column_after_step(30.0, 12).lim_hi == 1 and column_after_step(30.0, 12).lim_lo == 0
-    assert column_after_step(-30.0, 12).lim_lo == 1 and column_after_step(-30.0, 12).lim_hi == 0
-    assert column_after_step(30.0, 3).lim_hi == 0
+def test_column_slews_out_of_range_and_corrects_within_it():
+    assert column_after(5.0, 1).hold == pytest.approx(1.4)
+    assert column_after(-5.0, 1).hold == pytest.approx(-1.4)
+    # 10 mV of HOLD error, a tenth of it a half period
+    assert column_after(0.0, 1, fault_mv=10.0).hold == pytest.approx(1.0)
 
 
-def test_column_5mv_step_stays_clear_and_a_pass_removes_a_step():
-    column = column_after_step(5.0, 200)
-    assert column.lim_hi == 0 and column.lim_lo == 0
-    assert column.hold == pytest.approx(5.0 / 19.0, rel=1e-3)
-    column = column_after_step(30.0, 20)
+def test_column_range_detector_of_either_sign():
+    column = column_after(5.0, 3)
+    assert (column.range_hi, column.range_lo) == (1, 0)
+    assert column.col() == pytest.approx(15.0 * (45.0 - 4.2))
+    column = column_after(-5.0, 3)
+    assert (column.range_hi, column.range_lo) == (0, 1)
+    column = column_after(5.0, 200)
+    assert (column.range_hi, column.range_lo) == (0, 0)
+    assert column.hold == pytest.approx(45.0, abs=1e-3)
+
+
+def test_column_30mv_down_is_beyond_reach_until_a_pass():
+    column = column_after(-30.0, 2000)
+    assert column.hold == -150.0 and column.range_lo == 1
     column.half_period(window_open=True, pseudo_resistors_low=True)
-    for _ in range(200):
+    for _ in range(400):
         column.half_period(window_open=True, pseudo_resistors_low=False)
     column.strobe()
-    assert abs(column.hold) < 1e-3 and column.lim_hi == 0
+    assert abs(column.hold) < 1e-3 and column.range_lo == 0 and column.range_hi == 0
 
 
 # ---- the bench on the RTL, a planted copy and a missing input ----------------------------
@@ -140,7 +209,7 @@ def run_bench(rtl, build):
     for line in run.stdout.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
-            figures[name] = int(value)
+            figures[name] = float(value) if name == "cpu_s" else int(value)
     return run.returncode, figures, run.stdout + run.stderr
 
 
@@ -155,8 +224,8 @@ def patched_rtl(folder, old, new):
 def test_bench_passes_on_the_rtl(tmp_path):
     code, figures, output = run_bench(RTL, tmp_path / "build")
     assert code == 0, output[-3000:]
-    assert figures == {"failures": 0, "cycles": figures["cycles"], "x_outputs": 0}
-    assert figures["cycles"] >= 10000
+    assert figures == {"failures": 0, "cycles": figures["cycles"], "x_outputs": 0, "cpu_s": figures["cpu_s"]}
+    assert figures["cycles"] >= 10000 and figures["cpu_s"] > 0
 
 
 def test_bench_counts_a_planted_window_slip(tmp_path):
@@ -170,7 +239,7 @@ def test_bench_counts_a_planted_window_slip(tmp_path):
 
 def test_reset_test_counts_an_unreset_output(tmp_path):
     # Deliberate test bug: alarm is left out of the reset.
-    rtl = patched_rtl(tmp_path, "            alarm       <= 1'b0;\n        end else begin",
+    rtl = patched_rtl(tmp_path, "            alarm            <= 1'b0;\n        end else begin",
                       "        end else begin")
     code, figures, output = run_bench(rtl, tmp_path / "build")
     assert code == 0, output[-3000:]

@@ -21,17 +21,17 @@ PLANTED = {
         "assign win    = cal_open | (window_rise & ~window_fall);",
         "assign win    = cal_open | window_rise;",
     ),
-    "relock_of_seven_frames": (
-        "LAST_FRAME   = 3'd7",
-        "LAST_FRAME   = 3'd6",
+    "fine_part_of_nine_frames": (
+        "LAST_FINE       = 4'd9",
+        "LAST_FINE       = 4'd8",
     ),
     "stop_during_relock": (
-        "            RELOCK: begin\n                if (frame_end) begin",
-        "            RELOCK: begin\n"
+        "            COARSE: begin\n                if (frame_end && coarse_done) begin",
+        "            COARSE: begin\n"
         "                if (slot_end && stop_request) begin\n"
         "                    mode_next = STOP;\n"
         "                    slot_next = hold_slot;\n"
-        "                end else if (frame_end) begin",
+        "                end else if (frame_end && coarse_done) begin",
     ),
     "release_keeps_calibration_row": (
         "mode_next == RELEASE ? '1 :",
@@ -49,13 +49,42 @@ PLANTED = {
         "assign cal_request  = cal_sync[1];",
         "assign cal_request  = cal_sync[0];",
     ),
-    "trip_after_three_windows": (
-        "LAST_TRIP    = 2'd3",
-        "LAST_TRIP    = 2'd2",
+    "stop_row_taken_at_the_slot_edge": (
+        "assign hold_slot = stop_row_held > LAST_SLOT ? LAST_SLOT : stop_row_held;",
+        "assign hold_slot = stop_row > LAST_SLOT ? LAST_SLOT : stop_row;",
+    ),
+    "coarse_ends_after_seven_closes": (
+        "IN_RANGE_CLOSES = 4'd8",
+        "IN_RANGE_CLOSES = 4'd7",
+    ),
+    "coarse_limit_of_fifteen_closes": (
+        "COARSE_LIMIT    = 5'd16",
+        "COARSE_LIMIT    = 5'd15",
+    ),
+    "relock_after_one_close": (
+        "OUT_OF_RANGE    = 2'd2",
+        "OUT_OF_RANGE    = 2'd1",
+    ),
+    "give_up_in_range": (
+        "assign give_up        = verdict && mode == COARSE && out_of_range && closes",
+        "assign give_up        = verdict && mode == COARSE && closes",
+    ),
+    "coarse_window_from_phase_2": (
+        "COARSE_START    = 2'd1",
+        "COARSE_START    = 2'd2",
+    ),
+    "coarse_slot_16_on_row_16": (
+        "assign select_row    = mode_next == COARSE && slot_next == LAST_SLOT ? 5'd0 : slot_next;",
+        "assign select_row    = slot_next;",
+    ),
+    "count_kept_after_relock": (
+        "            end else if (slot_edge && mode == COARSE && mode_next == FINE) begin\n"
+        "                auto_passes <= 2'd0;\n",
+        "",
     ),
     "alarm_after_two_passes": (
-        "RETRIES      = 2'd3",
-        "RETRIES      = 2'd2",
+        "RETRIES         = 2'd3",
+        "RETRIES         = 2'd2",
     ),
     "alarm_kept_through_cal": (
         "                auto_passes <= 2'd0;\n                alarm       <= 1'b0;",

@@ -20,30 +20,32 @@ vaddr4 cfg_addr4 0 pwl(0 {vdd} 750n {vdd} 751n 0)
 vdata1 cfg_data1 0 pwl(0 0 750n 0 751n {vdd})
 
 * ---- stop on row 6, then a cal request during the pass ----------------------
-* Continuous scanning starts near 111.6 us, after the 25 us pass, five release
-* frames and eight relock frames.
-vstop  stop      0 pwl(0 0 120u 0 120.001u {vdd} 123u {vdd} 123.001u 0)
-vcal   cal       0 pwl(0 0 128u 0 128.001u {vdd} 129u {vdd} 129.001u 0)
+* Continuous scanning starts near 178 us, after the 25 us pass, five release
+* frames, eight coarse frames and ten fine frames. The range detector's inputs
+* are held low, so the coarse part ends at its eighth close.
+vstop  stop      0 pwl(0 0 186u 0 186.001u {vdd} 189u {vdd} 189.001u 0)
+vcal   cal       0 pwl(0 0 194u 0 194.001u {vdd} 195u {vdd} 195.001u 0)
 
 * ---- sequencer --------------------------------------------------------------
 xseq VDD 0 clk rst_n cal stop
 + 0 VDD VDD 0 0
 + cfg_we VDD 0 0 0 cfg_addr4
 + VDD cfg_data1 0 0 0 0 0 0
++ 0 0
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8
 + sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 sel_n16
 + code0 code1 code2 code3 code4
-+ win pr_cal slot0 slot1 slot2 slot3 slot4 sample valid
++ win pr_cal slot0 slot1 slot2 slot3 slot4 sample valid alarm
 + sequencer
 
 .control
 set num_threads=1
 option noinit
-save vdd clk rst_n stop cal win pr_cal sample valid
+save vdd clk rst_n stop cal win pr_cal sample valid alarm
 + code0 code1 code2 code3 code4 slot0 slot1 slot2 slot3 slot4
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8
 + sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 sel_n16
-tran 20n 160u
+tran 20n 226u
 
 * ---- levels and bus values --------------------------------------------------
 meas tran vsup find v(vdd) at=1u
@@ -72,7 +74,7 @@ meas tran sel_sum_release min sel_sum from=$&release_from to=$&release_to
 * relock frame's slot 16, so the frame is timed from valid and slot 1.
 let frame_td = t_valid + 5n
 meas tran t_sel1 when v(sel_n1)=$&half fall=1 td=$&frame_td
-let clk_td = t_sel1 - 10n
+let clk_td = t_sel1 - 30n
 meas tran t_clk when v(clk)=$&half rise=1 td=$&clk_td
 meas tran t_sel16 when v(sel_n16)=$&half fall=1 td=$&frame_td
 meas tran t_early when v(sel_n0)=$&half fall=1 td=$&t_sel16
@@ -117,6 +119,7 @@ meas tran t_pass_cal when v(win)=$&half fall=1 td=$&t_cal_fall
 let pass_clk = (t_pass - t_edge2) / period
 let release_rows_selected = floor(17.5 - sel_sum_release / vsup)
 let relock_frames = (t_valid - t_pass) / (68 * period) - 1
+meas tran alarm_max max v(alarm) from=1u to=226u
 let slot_ns = (t_sel1 - t_valid) * 1e9
 let frame_us = (t_next - t_sel1) * 1e6
 let row16_slots = (t_sel16 - t_valid) / (t_sel1 - t_valid)
@@ -136,7 +139,7 @@ let stop_exit_clk = (t_exit - t_stop_fall) / period
 let stop_release_ns = (t_unhold - t_exit) * 1e9
 let win_in_stop_v = win_in_stop
 let cal_pass_clk = (t_pass_cal - t_cal_fall) / period
-print pass_clk release_rows_selected relock_frames
+print pass_clk release_rows_selected relock_frames alarm_max
 print slot_ns frame_us row16_slots early_select_ns row16_off_ns
 print win_open_ns win_width_ns win_to_select_ns sample_ns
 print select_delay_ns select_fall_ns select_high_v select_low_v

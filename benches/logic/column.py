@@ -1,37 +1,47 @@
 # ----------------------------------------------------------------------------
-# column.py: servo HOLD and limit detector of the column, per clk half-period
+# column.py: servo HOLD, COL and range detector, per clk half-period
 # ----------------------------------------------------------------------------
-# HOLD is in units of the servo leg's authority, so +-1 is +-30% of the column
-# current. The demand on it is the offset that the servo must cancel.
+# Levels are in mV: HOLD as the servo's correction, COL from VCM. A supply step
+# asks HOLD for 9 mV a mV, until a pass recharges the gates to the new V1.
 
-STEP_GAIN          = 1.0 / 8.0   # correction per half clk period of open window
-LIMIT              = 0.95        # detector thresholds, near the ends of authority
-AUTHORITY_MV       = 19.0        # supply change that uses the whole authority
+HOLD_PER_SUPPLY = 9.0            # HOLD needed a mV of supply step
+COL_PER_HOLD    = 15.0           # COL a mV of HOLD error
+RAIL_MV         = 900.0          # COL clipped at the rails
+THRESHOLD_MV    = 150.0          # range detector, either side of VCM
+AUTHORITY_UP    = 300.0          # servo leg's reach in HOLD
+AUTHORITY_DOWN  = -150.0
+SLEW_MV         = 1.4            # HOLD a half period of open window, out of the linear range
+CORRECTION      = 0.1            # fraction of the HOLD error a half period, in the linear range
 
 
 class ColumnModel:
-    """The column as the limit detector sees it: HOLD and its two comparators."""
+    """HOLD walked by the servo window, COL that follows it, and the range detector."""
 
     def __init__(self):
         self.hold          = 0.0
         self.supply_mv     = 0.0
         self.calibrated_mv = 0.0
-        self.fault         = 0.0
-        self.lim_hi        = 0
-        self.lim_lo        = 0
+        self.fault_mv      = 0.0
+        self.range_hi      = 0
+        self.range_lo      = 0
 
     def demand(self):
-        return (self.supply_mv - self.calibrated_mv) / AUTHORITY_MV + self.fault
+        return HOLD_PER_SUPPLY * (self.supply_mv - self.calibrated_mv) + self.fault_mv
+
+    def col(self):
+        return max(-RAIL_MV, min(RAIL_MV, COL_PER_HOLD * (self.demand() - self.hold)))
 
     def half_period(self, window_open, pseudo_resistors_low):
         # Under calibration the gates recharge to V1 at the present supply, so
-        # a pass removes the supply step. A fault is what no pass removes.
+        # a pass removes a supply step. A fault is what no pass removes.
         if pseudo_resistors_low:
             self.calibrated_mv = self.supply_mv
         if window_open:
-            self.hold += STEP_GAIN * (self.demand() - self.hold)
-            self.hold = max(-1.0, min(1.0, self.hold))
+            error = self.demand() - self.hold
+            self.hold += max(-SLEW_MV, min(SLEW_MV, CORRECTION * error))
+            self.hold = max(AUTHORITY_DOWN, min(AUTHORITY_UP, self.hold))
 
     def strobe(self):
-        self.lim_hi = int(self.hold >= LIMIT)
-        self.lim_lo = int(self.hold <= -LIMIT)
+        level = self.col()
+        self.range_hi = int(level > THRESHOLD_MV)
+        self.range_lo = int(level < -THRESHOLD_MV)

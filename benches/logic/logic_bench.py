@@ -11,7 +11,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from column import ColumnModel
-from reference import (ADDR_LENGTH, CALIBRATE, CONTINUOUS, OUTPUTS, RELOCK, STOP, Inputs,
+from reference import (ADDR_LENGTH, CALIBRATE, COARSE, CONTINUOUS, FINE, OUTPUTS, STOP, UNLOCKED, Inputs,
                        SequencerReference)
 
 HALF_PS     = 48_828             # 10.24 MHz
@@ -19,7 +19,7 @@ SETTLE_PS   = 1_000              # outputs read and inputs driven 1 ns after an 
 SEED        = 1730
 SHORT_PASS  = 1                  # calibration pass of 256 clk
 REPORTED    = 20                 # mismatches printed in the log
-INPUT_PORTS = ("rst_n", "cal", "stop", "stop_row", "cfg_we", "cfg_addr", "cfg_data", "lim_hi", "lim_lo")
+INPUT_PORTS = ("rst_n", "cal", "stop", "stop_row", "cfg_we", "cfg_addr", "cfg_data", "range_hi", "range_lo")
 
 
 class Diverged(Exception):
@@ -60,15 +60,18 @@ class Harness:
         self.last_win    = 0
         self.last_pr     = 1
         self.automatic   = 0
+        self.relocks     = 0
         self.last_valid  = 0
+        self.last_pass   = 1
         self.quiet       = 0
+        self.row_changes = 0
         self.drive()
         dut.clk.value = 0
 
     # ---- ports --------------------------------------------------------------
     def drive(self):
-        self.inputs.lim_hi = self.column.lim_hi
-        self.inputs.lim_lo = self.column.lim_lo
+        self.inputs.range_hi = self.column.range_hi
+        self.inputs.range_lo = self.column.range_lo
         self.applied = replace(self.inputs)
         for name in INPUT_PORTS:
             getattr(self.dut, name).value = getattr(self.applied, name)
@@ -144,14 +147,19 @@ class Harness:
         self.last_win, self.last_pr = win, pr_cal
 
     def watch_passes(self):
-        # An automatic pass: valid falls more than four clk after the last cal,
-        # stop or reset, which the synchronisers would still be passing on.
+        # Seen at the ports: a pass (pr_cal rises) or a relock (valid falls with
+        # pr_cal low) more than four clk after the last cal, stop or reset, which
+        # the synchronisers would still be passing on.
         requested = self.applied.cal or self.applied.stop or not self.applied.rst_n
         self.quiet = 0 if requested else self.quiet + 1
-        valid = read(self.dut.valid)
-        if self.last_valid and valid == 0 and self.quiet > 4:
+        valid, pr_cal = read(self.dut.valid), read(self.dut.pr_cal)
+        calibrating = read(self.dut.win) == 1 and pr_cal == 1
+        if self.quiet > 4 and calibrating and not self.last_pass:
             self.automatic += 1
+        if self.quiet > 4 and self.last_valid and valid == 0 and pr_cal == 0:
+            self.relocks += 1
         self.last_valid = valid or 0
+        self.last_pass = int(calibrating)
 
     async def cycles_of(self, count):
         for _ in range(count):
@@ -196,10 +204,23 @@ class Harness:
         self.inputs.stop_row = row
         self.inputs.stop = 1
         await self.until_mode(STOP)
-        await self.frames(frames)
+        await self.wander_stop_row(frames)
         self.inputs.stop = 0
         await self.until_mode(CONTINUOUS)
         await self.frames(resumed_frames)
+
+    async def wander_stop_row(self, frames, stopped=True):
+        """stop_row changed on the last drive before each slot edge, and back after it."""
+        held = self.inputs.stop_row
+        for _ in range(frames * 17):
+            await self.until_slot(self.reference.position.slot, phase=2)
+            self.inputs.stop_row = (held + 7) % 32
+            await self.cycle()
+            self.row_changes += 1
+            self.inputs.stop_row = held
+            await self.cycle()
+        if stopped:
+            self.expect(read(self.dut.slot) == min(held, 16), "the stopped row followed a later stop_row")
 
 
 # ---- reset test -------------------------------------------------------------------
@@ -212,7 +233,7 @@ async def reset_outputs(dut):
     await harness.reset(cycles=6)
     await harness.cycles_of(4)
     await harness.write(ADDR_LENGTH, SHORT_PASS)
-    await harness.cycles_of(1400)
+    await harness.cycles_of(2200)
 
     harness.expect(read(dut.valid) == 1, "reset test: the scan never became valid after a short pass")
     record("reset_outputs", {"x_outputs": len(harness.unknown), "unknown": sorted(harness.unknown),
@@ -222,22 +243,9 @@ async def reset_outputs(dut):
 
 
 # ---- sequencer against its reference, around the column model ------------------------
-async def step_after_each_scan(harness, trips):
-    """Supply steps of alternate sign, each four frames after the scan resumes."""
-    column = harness.column
-    sign = 1.0
-    for trip in range(trips):
-        if trip:
-            await harness.until_mode(CONTINUOUS)
-            await harness.frames(4)
-        column.supply_mv += sign * 30.0
-        sign = -sign
-        await harness.until(lambda: harness.mode() == CALIBRATE or harness.reference.alarm, 40 * 68, "a trip")
-
-
 @cocotb.test()
 async def sequencer_against_reference(dut):
-    """Every output, every clk edge, through all modes and the automatic pass."""
+    """Every output, every clk edge, through all modes, relocks and automatic passes."""
     harness = Harness(dut)
     try:
         await scenario(harness)
@@ -245,11 +253,29 @@ async def sequencer_against_reference(dut):
     except Diverged as error:
         ended = str(error)
         dut._log.error("run ended early: %s", ended)
-    dut._log.info("compared %d cycles, %d edges with a mismatch, %d automatic passes seen",
-                  harness.cycles, harness.wrong, harness.automatic)
+    dut._log.info("compared %d cycles, %d edges with a mismatch, %d automatic passes and %d relocks seen, "
+                  "stop_row changed %d times near a slot edge",
+                  harness.cycles, harness.wrong, harness.automatic, harness.relocks, harness.row_changes)
     record("sequencer_against_reference", {"failures": harness.failures, "cycles": harness.cycles,
                                            "ended_early": ended, "complete": True})
     assert harness.failures == 0, f"{harness.failures} mismatches"
+
+
+async def frames_until_valid(harness, limit_frames):
+    """Frames from now until valid is high again."""
+    for clocks in range(limit_frames * 68):
+        if read(harness.dut.valid) == 1:
+            return clocks / 68
+        await harness.cycle()
+    harness.fail(f"valid not back within {limit_frames} frames")
+    return float(limit_frames)
+
+
+async def fault_until_alarm(harness, fault_mv):
+    passes = harness.automatic
+    harness.column.fault_mv = fault_mv
+    await harness.until(lambda: harness.reference.alarm, 8 * 3000, "alarm")
+    harness.expect(harness.automatic == passes + 3, "alarm not raised after exactly three automatic passes")
 
 
 async def scenario(harness):
@@ -284,18 +310,24 @@ async def scenario(harness):
         await harness.until_mode(CONTINUOUS)
         await harness.frames(1)
 
-    # stops on several rows, one row out of range, one request during a relock
+    # stops on several rows, one row out of range, stop_row moving near slot edges
     for row in (9, 0, 16, 25):
         await harness.cycles_of(rng.randrange(1, 68))
         await harness.stop_on(row, 2, 1)
+
+    # a stop requested in the coarse part takes effect after the fine part
     harness.inputs.stop_row = 4
     harness.inputs.cal = 1
     await harness.cycles_of(3)
     harness.inputs.cal = 0
-    await harness.until_mode(RELOCK)
+    await harness.until_mode(COARSE)
     await harness.frames(3)
     harness.inputs.stop = 1
-    await harness.until_mode(STOP, limit=1000)
+    await harness.cycles_of(4)
+    await harness.wander_stop_row(1, stopped=False)
+    harness.expect(harness.mode() == COARSE, "a stop cut the coarse part short")
+    await harness.until_mode(STOP, limit=2000)
+    harness.expect(read(dut.slot) == 4 and read(dut.valid) == 1, "stop after the relock not on row 4")
     await harness.frames(1)
     harness.inputs.stop = 0
     await harness.until_mode(CONTINUOUS)
@@ -312,84 +344,102 @@ async def scenario(harness):
     await harness.until_mode(CONTINUOUS)
     await harness.frames(4)
 
-    # a 5 mV supply step is left to the servo
-    passes = harness.automatic
+    # a supply dip shorter than a frame: one close out of range, no relock
+    passes, relocks = harness.automatic, harness.relocks
+    await harness.until_slot(8)
     column.supply_mv += 5.0
-    await harness.frames(40)
-    harness.expect(harness.automatic == passes and harness.mode() == CONTINUOUS,
-                   "a 5 mV supply step started a pass")
+    await harness.frames(1)
+    column.supply_mv -= 5.0
+    await harness.frames(6)
+    harness.expect(harness.relocks == relocks and harness.mode() == CONTINUOUS,
+                   "one close out of range started a relock")
 
-    # a 30 mV step trips the detector, and the pass removes it
-    column.supply_mv += 30.0
-    await harness.until_mode(CALIBRATE, limit=40 * 68)
-    harness.expect(harness.automatic == passes + 1, "a 30 mV supply step did not start one pass")
-    await harness.until_mode(CONTINUOUS)
-    await harness.frames(20)
-    harness.expect(harness.reference.auto_passes == 0, "the pass after a 30 mV step did not count as relocked")
-    harness.expect(read(dut.alarm) == 0, "alarm raised after a pass that relocked")
+    # a 5 mV step: two closes out of range start a coarse relock, with no pass
+    await harness.until_slot(8)
+    column.supply_mv += 5.0
+    await harness.until_mode(COARSE, limit=4 * 68)
+    harness.expect(read(dut.valid) == 0 and harness.relocks == relocks + 1, "valid held through a relock")
+    await harness.until_mode(FINE, limit=24 * 68)
+    back = await frames_until_valid(harness, 40)
+    dut._log.info("5 mV step: valid back %.1f frames after the fine part began", back)
+    harness.expect(harness.automatic == passes, "a 5 mV supply step started a pass")
+    await harness.frames(8)
 
-    # a step down trips the low comparator
-    column.supply_mv -= 30.0
-    await harness.until_mode(CALIBRATE, limit=40 * 68)
+    # a 10 mV step: COL comes into range after the frame limit, so the coarse
+    # part runs past sixteen closes and still ends with no pass
+    await harness.until_slot(8)
+    column.supply_mv += 10.0
+    await harness.until_mode(COARSE, limit=4 * 68)
+    start = harness.cycles
+    await harness.until_mode(FINE, limit=30 * 68)
+    coarse_frames = (harness.cycles - start) / 68
+    dut._log.info("10 mV step: coarse part of %.1f frames", coarse_frames)
+    harness.expect(coarse_frames > 17 and harness.automatic == passes,
+                   "a relock in range at its limit started a pass, or ended within its limit")
     await harness.until_mode(CONTINUOUS)
-    await harness.frames(20)
+    await harness.frames(8)
 
-    # Steps four frames into each scan leave about ten clear windows before
-    # the next trip, too few for a relock. Two such passes, then a relock that
-    # clears their count, then three more and alarm at the next trip.
-    passes = harness.automatic
-    await step_after_each_scan(harness, 2)
-    harness.expect(harness.reference.auto_passes == 2, "two passes without a relock between them not counted")
+    # 30 mV up and down: the coarse relock gives up at its limit, the pass
+    # removes the step, and the relock after it clears the count
+    for step in (30.0, -30.0):
+        column.supply_mv += step
+        await harness.until_mode(CALIBRATE, limit=30 * 68)
+        harness.expect(harness.automatic == passes + 1 and harness.reference.auto_passes == 1,
+                       f"a {step:+.0f} mV step did not start one automatic pass")
+        await harness.until_mode(CONTINUOUS)
+        harness.expect(harness.reference.auto_passes == 0 and read(dut.alarm) == 0,
+                       "the relock after the pass did not clear its count")
+        await harness.frames(6)
+        passes = harness.automatic
+
+    # a fault beyond the servo's reach: two passes whose relocks fail, then the
+    # fault goes during the third pass and its relock clears the count
+    column.fault_mv = 400.0
+    await harness.until(lambda: harness.reference.auto_passes == 2 and harness.mode() == CALIBRATE,
+                        8 * 3000, "a second automatic pass")
+    column.fault_mv = 0.0
     await harness.until_mode(CONTINUOUS)
-    await harness.frames(20)
     harness.expect(harness.reference.auto_passes == 0 and harness.automatic == passes + 2,
                    "a relock after two passes did not clear their count")
-    await step_after_each_scan(harness, 4)
-    harness.expect(harness.automatic == passes + 5 and read(dut.alarm) == 1,
-                   "alarm not raised at the fourth trip after three passes cut short")
+    await harness.frames(6)
 
-    # cal clears alarm and recalibrates
-    harness.inputs.cal = 1
-    await harness.cycles_of(3)
-    harness.inputs.cal = 0
-    await harness.until_mode(CONTINUOUS)
-    await harness.frames(20)
-
-    # a fault that no pass removes: three passes, then alarm and scanning on
+    # the fault stays: three automatic passes, then alarm and an unlocked scan
+    await fault_until_alarm(harness, 400.0)
     passes = harness.automatic
-    column.fault = 1.5
-    await harness.until(lambda: harness.reference.alarm, 8 * 1600, "alarm")
-    harness.expect(harness.automatic == passes + 3, "alarm not raised after exactly three passes")
-    await harness.frames(12)
-    harness.expect(harness.automatic == passes + 3 and harness.mode() == CONTINUOUS,
+    await harness.frames(24)
+    harness.expect(harness.automatic == passes and harness.mode() == UNLOCKED,
                    "a pass after alarm, or the scan stopped")
-    harness.expect(read(dut.alarm) == 1 and read(dut.valid) == 1,
-                   "alarm with the scan going on")
+    harness.expect(read(dut.alarm) == 1 and read(dut.valid) == 0, "alarm with valid low and the scan going on")
 
     # alarm through a stop and its pass, then cleared by cal
-    await harness.stop_on(3, 1, 8)
-    harness.expect(read(dut.alarm) == 1, "alarm cleared by a stop")
-    column.fault = 0.0
+    harness.inputs.stop_row = 3
+    harness.inputs.stop = 1
+    await harness.until_mode(STOP)
+    harness.expect(read(dut.valid) == 0, "valid high in a stop entered unlocked")
+    await harness.frames(1)
+    harness.inputs.stop = 0
+    await harness.until_mode(UNLOCKED, limit=8000)
+    harness.expect(read(dut.alarm) == 1 and harness.automatic == passes, "alarm cleared, or a pass, after a stop")
+    column.fault_mv = 0.0
     harness.inputs.cal = 1
     await harness.cycles_of(4)
     harness.inputs.cal = 0
     harness.expect(read(dut.alarm) == 0, "alarm not cleared by cal")
     await harness.until_mode(CONTINUOUS)
-    await harness.frames(20)
+    await harness.frames(6)
 
     # cal and reset in the middle of an automatic pass, and reset clears alarm
     column.supply_mv += 30.0
-    await harness.until_mode(CALIBRATE, limit=40 * 68)
+    await harness.until_mode(CALIBRATE, limit=30 * 68)
     await harness.cycles_of(100)
     harness.inputs.cal = 1
     await harness.cycles_of(2)
     harness.inputs.cal = 0
     await harness.until_mode(CONTINUOUS)
-    await harness.frames(20)
-    column.fault = -1.5
-    await harness.until(lambda: harness.reference.alarm, 8 * 1600, "alarm")
+    await harness.frames(6)
+    await fault_until_alarm(harness, -400.0)
     await harness.frames(2)
-    column.fault = 0.0
+    column.fault_mv = 0.0
     await harness.reset()
     harness.expect(read(dut.alarm) == 0, "alarm not cleared by reset")
     await harness.cycles_of(5)

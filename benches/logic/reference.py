@@ -3,27 +3,33 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
 
-SLOTS          = 17
-LAST_SLOT      = SLOTS - 1
-PHASES         = 4
-RELEASE_FRAMES = 5
-RELOCK_FRAMES  = 8
-UNIT           = 256
-CODE_RESET     = 16
-LENGTH_RESET   = 120
-ADDR_LENGTH    = 17
-TRIP_WINDOWS   = 4
-LOCK_WINDOWS   = 16
-RETRIES        = 3
-SYNC_STAGES    = 2
-ALL_ROWS       = (1 << SLOTS) - 1
+SLOTS           = 17
+LAST_SLOT       = SLOTS - 1
+PHASES          = 4
+RELEASE_FRAMES  = 5
+FINE_FRAMES     = 10
+UNIT            = 256
+CODE_RESET      = 16
+LENGTH_RESET    = 120
+ADDR_LENGTH     = 17
+WINDOW_START    = 2              # continuous and fine window from phase 2 (195 ns)
+COARSE_START    = 1              # coarse window from phase 1 (98 ns)
+IN_RANGE_CLOSES = 8
+COARSE_LIMIT    = 16
+OUT_OF_RANGE    = 2
+RETRIES         = 3
+SYNC_STAGES     = 2
+ALL_ROWS        = (1 << SLOTS) - 1
 
 CALIBRATE  = "calibrate"
 RELEASE    = "release"
-RELOCK     = "relock"
+COARSE     = "coarse"
+FINE       = "fine"
 CONTINUOUS = "continuous"
+UNLOCKED   = "unlocked"
 STOP       = "stop"
-SCANNING   = (RELOCK, CONTINUOUS)
+SCANNING   = (COARSE, FINE, CONTINUOUS, UNLOCKED)
+JUDGED     = (COARSE, CONTINUOUS)
 
 OUTPUTS = ("sel_n", "code", "win", "pr_cal", "sample", "slot", "valid", "alarm")
 
@@ -37,8 +43,8 @@ class Inputs:
     cfg_we:   int = 0
     cfg_addr: int = 0
     cfg_data: int = 0
-    lim_hi:   int = 0
-    lim_lo:   int = 0
+    range_hi: int = 0
+    range_lo: int = 0
 
 
 @dataclass
@@ -52,6 +58,11 @@ class Position:
 
 def deselect_all_but(row):
     return ALL_ROWS & ~(1 << row)
+
+
+def selected_row(mode, slot):
+    """The row selected in a slot: the coarse part selects the calibration row in slot 16 too."""
+    return 0 if mode == COARSE and slot == LAST_SLOT else slot
 
 
 class SequencerReference:
@@ -68,13 +79,15 @@ class SequencerReference:
         self.length         = LENGTH_RESET
         self.cal_stages     = [0] * SYNC_STAGES
         self.stop_stages    = [0] * SYNC_STAGES
+        self.held_row       = 0
         self.code_held      = CODE_RESET
+        self.valid          = False
         self.window_shut    = False
         self.early          = False
-        self.limit_strobed  = False
-        self.limit_seen     = False
-        self.limit_run      = 0
-        self.clear_run      = 0
+        self.out_of_range   = False
+        self.closes         = 0
+        self.in_range_run   = 0
+        self.out_run        = 0
         self.auto_passes    = 0
         self.alarm          = False
 
@@ -82,28 +95,31 @@ class SequencerReference:
     def in_reset(self):
         return self.released_edges < SYNC_STAGES
 
-    # ---- limit detector ----------------------------------------------------------
-    def armed(self):
-        return self.position.mode == CONTINUOUS
+    # ---- range detector ------------------------------------------------------------
+    def verdict(self):
+        now = self.position
+        return now.mode in JUDGED and now.slot == 1 and now.phase == PHASES - 1
 
-    def limit_judged(self):
-        return self.armed() and self.limit_strobed
+    def coarse_done(self):
+        return self.in_range_run == IN_RANGE_CLOSES
 
-    def trips(self):
-        return self.limit_judged() and self.limit_seen and self.limit_run == TRIP_WINDOWS - 1
+    def relock_request(self):
+        return (self.verdict() and self.position.mode == CONTINUOUS and self.out_of_range
+                and self.out_run == OUT_OF_RANGE - 1)
 
-    def relocks(self):
-        return self.limit_judged() and not self.limit_seen and self.clear_run == LOCK_WINDOWS - 1
+    def gives_up(self):
+        return (self.verdict() and self.position.mode == COARSE and self.out_of_range
+                and self.closes >= COARSE_LIMIT - 1)
 
     def starts_pass(self):
-        return self.trips() and not self.alarm and self.auto_passes < RETRIES
+        return self.gives_up() and self.auto_passes != RETRIES
 
     # ---- next slot and mode ------------------------------------------------------
-    def following(self, stop_row):
-        now         = self.position
+    def following(self):
+        now          = self.position
         cal_request  = self.cal_stages[-1]
         stop_request = self.stop_stages[-1]
-        held_row     = min(stop_row, LAST_SLOT)
+        held_row     = min(self.held_row, LAST_SLOT)
         slot_ends    = now.phase == PHASES - 1
         frame_ends   = slot_ends and now.slot == LAST_SLOT
 
@@ -124,21 +140,27 @@ class SequencerReference:
         elif now.mode == RELEASE and frame_ends:
             frame = now.frame + 1
             if now.frame == RELEASE_FRAMES - 1:
-                mode, frame = RELOCK, 0
-        elif now.mode == RELOCK and frame_ends:
-            frame = (now.frame + 1) % 8
-            if now.frame == RELOCK_FRAMES - 1:
+                mode, frame = COARSE, 0
+        elif now.mode == COARSE and frame_ends and self.coarse_done():
+            mode, frame = FINE, 0
+        elif now.mode == FINE and frame_ends:
+            frame = (now.frame + 1) % 16
+            if now.frame == FINE_FRAMES - 1:
                 if stop_request:
                     mode, slot = STOP, held_row
                 else:
                     mode = CONTINUOUS
-        elif now.mode == CONTINUOUS and slot_ends and stop_request:
+        elif now.mode in (CONTINUOUS, UNLOCKED) and slot_ends and stop_request:
             mode, slot = STOP, held_row
+        elif self.relock_request():
+            mode = COARSE
         elif now.mode == STOP:
             slot = now.slot
             if not stop_request:
                 mode, phase, slot = CALIBRATE, 0, 0
 
+        if self.gives_up():
+            mode = UNLOCKED
         if self.starts_pass() or cal_request:
             mode, phase, slot, edges = CALIBRATE, 0, 0, 0
         return Position(mode, slot, phase, frame, edges)
@@ -152,37 +174,45 @@ class SequencerReference:
             self.released_edges += 1
             return
 
-        nxt = self.following(inputs.stop_row)
+        now = self.position
+        nxt = self.following()
+        slot_edge = nxt.phase == 0
+        changes = slot_edge and nxt.mode != now.mode
 
-        # limit detector
+        # range detector and recovery
         starts = self.starts_pass()
-        trips = self.trips()
-        relocks = self.relocks()
-        judged = self.limit_judged()
-        if not self.armed():
-            self.limit_run, self.clear_run = 0, 0
-        elif judged and self.limit_seen:
-            self.limit_run = (self.limit_run + 1) % TRIP_WINDOWS
-            self.clear_run = 0
-        elif judged:
-            self.limit_run = 0
-            self.clear_run = min(self.clear_run + 1, LOCK_WINDOWS)
+        gives_up = self.gives_up()
+        verdict = self.verdict()
+        if changes:
+            self.closes, self.in_range_run, self.out_run = 0, 0, 0
+        elif verdict and now.mode == COARSE:
+            self.closes = min(self.closes + 1, COARSE_LIMIT)
+            if self.out_of_range:
+                self.in_range_run = 0
+            elif not self.coarse_done():
+                self.in_range_run += 1
+        elif verdict:
+            self.out_run = self.out_run + 1 if self.out_of_range else 0
         if self.cal_stages[-1]:
             self.auto_passes, self.alarm = 0, False
         elif starts:
             self.auto_passes += 1
-        elif trips:
+        elif gives_up:
             self.alarm = True
-        elif relocks:
+        elif slot_edge and now.mode == COARSE and nxt.mode == FINE:
             self.auto_passes = 0
-        strobe = self.armed() and self.position.slot == 1 and self.position.phase == 0
-        if strobe:
-            self.limit_seen = bool(inputs.lim_hi or inputs.lim_lo)
-        self.limit_strobed = strobe
+        if now.mode in JUDGED and now.slot == 1 and now.phase == 0:
+            self.out_of_range = bool(inputs.range_hi or inputs.range_lo)
 
         # the code is loaded with the select, from the registers before this edge
-        if nxt.phase == 0:
-            self.code_held = self.codes[0 if nxt.mode == RELEASE else nxt.slot]
+        if slot_edge:
+            self.code_held = self.codes[0 if nxt.mode == RELEASE else selected_row(nxt.mode, nxt.slot)]
+            if nxt.mode == CONTINUOUS:
+                self.valid = True
+            elif nxt.mode == STOP:
+                self.valid = self.valid if now.mode == STOP else now.mode != UNLOCKED
+            else:
+                self.valid = False
 
         if inputs.cfg_we:
             if inputs.cfg_addr <= LAST_SLOT:
@@ -190,6 +220,9 @@ class SequencerReference:
             elif inputs.cfg_addr == ADDR_LENGTH:
                 self.length = inputs.cfg_data & 0xFF
 
+        # stop_row is taken as the synchronised stop request rises
+        if self.stop_stages[0] and not self.stop_stages[1]:
+            self.held_row = inputs.stop_row
         self.cal_stages  = [inputs.cal] + self.cal_stages[:-1]
         self.stop_stages = [inputs.stop] + self.stop_stages[:-1]
         self.position = nxt
@@ -202,20 +235,24 @@ class SequencerReference:
             return
         now = self.position
         self.window_shut = self.window_rises() and now.phase == PHASES - 1
-        nxt = self.following(inputs.stop_row)
+        nxt = self.following()
         self.early = (now.phase == PHASES - 1 and now.slot == LAST_SLOT and
                       now.mode in SCANNING and nxt.mode in SCANNING and nxt.slot == 0)
 
     # ---- ports ----------------------------------------------------------------------
     def window_rises(self):
         now = self.position
-        return now.mode in SCANNING and now.slot == 0 and (now.phase == PHASES - 1 or now.mode == RELOCK)
+        start = COARSE_START if now.mode == COARSE else WINDOW_START
+        return now.mode in SCANNING and now.slot == 0 and now.phase >= start
 
     def outputs(self):
         now = self.position
         calibrating = now.mode == CALIBRATE
         settling = now.mode == RELEASE and now.frame != RELEASE_FRAMES - 1
-        selects = ALL_ROWS if now.mode == RELEASE else deselect_all_but(now.slot)
+        if now.mode == RELEASE:
+            selects = ALL_ROWS
+        else:
+            selects = deselect_all_but(selected_row(now.mode, now.slot))
         return {
             "sel_n":  deselect_all_but(0) if self.early else selects,
             "code":   self.codes[0] if self.early else self.code_held,
@@ -223,6 +260,6 @@ class SequencerReference:
             "pr_cal": int(calibrating or settling),
             "sample": int(now.phase == PHASES - 1 and not self.early),
             "slot":   now.slot,
-            "valid":  int(now.mode in (CONTINUOUS, STOP)),
+            "valid":  int(self.valid),
             "alarm":  int(self.alarm),
         }

@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import resource
 import shutil
 import sys
 from pathlib import Path
@@ -75,6 +76,8 @@ def main(argv=None):
     print(f"x_outputs = {reset['x_outputs']}")
     if reset["unknown"]:
         print("unknown after reset: " + " ".join(reset["unknown"]))
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"-- CPU time of the bench, cocotb and Icarus (s)\ncpu_s = {sum(u.ru_utime + u.ru_stime for u in used):.1f}")
     return 0
 
 
