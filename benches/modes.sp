@@ -33,9 +33,9 @@ vcfg_data5  cfg_data5 0 0
 vcfg_data6  cfg_data6 0 0
 vcfg_data7  cfg_data7 0 0
 
-* ---- stop on row 7 from 119 us to 126 us --------------------------------------------------
+* ---- stop on row 7 from 185 us to 192 us --------------------------------------------------
 vcalr  cal       0 0
-vstop  stop      0 pwl(0 0 119u 0 119.001u {vdd} 126u {vdd} 126.001u 0)
+vstop  stop      0 pwl(0 0 185u 0 185.001u {vdd} 192u {vdd} 192.001u 0)
 vrow0  stop_row0 0 {vdd}
 vrow1  stop_row1 0 {vdd}
 vrow2  stop_row2 0 {vdd}
@@ -98,7 +98,7 @@ rcount selected 0 1meg
 
 .control
 save v(OUT) v(xdut.xanalog.COL) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid) v(xdut.PRCAL) v(xdut.WIN) v(selected)
-tran 5n 246u 0 5n
+tran 5n 380u 0 20n
 rusage time
 linearize v(OUT) v(xdut.xanalog.COL) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid) v(xdut.PRCAL) v(xdut.WIN) v(selected)
 wrdata modes_waves.txt v(OUT) v(xdut.xanalog.COL) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid) v(xdut.PRCAL) v(xdut.WIN) v(selected)

@@ -53,7 +53,7 @@ def analysis(stop_ns, hold_ms, periods):
 
 
 def run(header, netlist, folder, vdd, temp, hold_ms, periods=2):
-    schedule, begin = scanwave.scan([16] * SLOTS, vdd, SCAN_FRAMES, quick=True)
+    schedule, begin = scanwave.scan([16] * SLOTS, vdd, SCAN_FRAMES)
     stop_ns = begin + SCAN_FRAMES * FRAME_NS
     schedule.set(stop_ns, win=0)
     schedule.select(stop_ns, STOP_ROW, 16)

@@ -11,7 +11,7 @@ import numpy as np
 
 SLOTS = 17
 RELEASE_FRAMES = 5
-RELOCK_FRAMES = 8
+RELOCK_FRAMES = 8 + 10      # coarse part at its least length, then the fine part
 READ_NS = 340.0
 GAIN_DB_MIN = 40.0
 LEAK_MAX = 0.01
@@ -245,7 +245,7 @@ def mode_checks(time, waves, vdd, stop_at, stop_end, stop_row=7, written_row=5):
     ramp_error = abs((ramp - pass_end) / frame_s - (RELEASE_FRAMES - 1))
     checks["release_deselected"] = (most < 0.5 and ramp_error < 0.1, most)
 
-    # relock lasts eight frames after the release
+    # relock lasts its least length after the release when it starts in range
     valid_at = first_after(edges(time, valid, half), pass_end, "valid")
     frames_taken = (valid_at - pass_end) / frame_s
     checks["relock_frames"] = (abs(frames_taken - RELEASE_FRAMES - RELOCK_FRAMES) < 0.25, frames_taken)

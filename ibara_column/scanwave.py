@@ -18,8 +18,9 @@ BITS = 5
 EDGE_NS = 0.5
 RELEASE_NS = 100.0
 READ_NS = 340.0
-RELOCK_FRAMES = 8
 RELEASE_FRAMES = 5
+WINDOW_OPEN_NS = 2 * CLOCK_NS
+WINDOW_CLOSE_NS = 3.5 * CLOCK_NS
 QUICK_SETTLE_NS = 15000.0
 QUICK_RAMP_NS = 5000.0
 QUICK_LOCK_NS = 4000.0
@@ -82,28 +83,23 @@ class Schedule:
         return lines
 
 
-def scan(codes, vdd, frames, relock=RELOCK_FRAMES, quick=False):
-    """Release, relock and continuous frames. Returns (schedule, first continuous frame start).
+def scan(codes, vdd, frames):
+    """A quick start, then continuous frames. Returns (schedule, first continuous frame start).
 
-    codes holds the 17 slot codes, slot 0 first. By default the release and relock are the sequencer's:
-    relock frames open the window for the whole of slot 0, continuous frames from the phase 3 edge to the
-    next falling clk edge. A quick start settles the gates for QUICK_SETTLE_NS and locks the servo with the
-    window held open, which reaches the same state in fewer simulated frames."""
+    codes holds the 17 slot codes, slot 0 first. The gates settle for QUICK_SETTLE_NS with every row
+    deselected and the servo locks with the window held open, which reaches the relocked state in fewer
+    simulated frames than the sequencer's release and relock. Continuous frames open the window as the
+    sequencer does, from phase 2 of slot 0 to the falling clk edge at 342 ns."""
     schedule = Schedule(vdd, codes[0])
-    if quick:
-        first = schedule.lock(schedule.release(settle_ns=QUICK_SETTLE_NS, ramp_ns=QUICK_RAMP_NS), codes[0],
-                              QUICK_LOCK_NS)
-        relock = 0
-    else:
-        first = schedule.release()
-    for frame in range(relock + frames):
+    first = schedule.lock(schedule.release(settle_ns=QUICK_SETTLE_NS, ramp_ns=QUICK_RAMP_NS), codes[0],
+                          QUICK_LOCK_NS)
+    for frame in range(frames):
         begin = first + frame * FRAME_NS
         for slot in range(SLOTS):
             schedule.select(begin + slot * SLOT_NS, slot, codes[slot])
-        opens = begin if frame < relock else begin + 3 * CLOCK_NS
-        schedule.set(opens, win=vdd)
-        schedule.set(begin + 3.5 * CLOCK_NS, win=0)
-    return schedule, first + relock * FRAME_NS
+        schedule.set(begin + WINDOW_OPEN_NS, win=vdd)
+        schedule.set(begin + WINDOW_CLOSE_NS, win=0)
+    return schedule, first
 
 
 def deck(header, netlist, schedule, vdd, temp, title, analysis):
@@ -116,7 +112,7 @@ def deck(header, netlist, schedule, vdd, temp, title, analysis):
 
 def check_levels(header, netlist, folder, codes, vdd, temp, frames=2):
     """Largest |COL - 0.9 V| in mV over the sixteen rows in the last continuous frame."""
-    schedule, begin = scan(codes, vdd, frames, quick=True)
+    schedule, begin = scan(codes, vdd, frames)
     last = begin + (frames - 1) * FRAME_NS
     reads = {row: last + row * SLOT_NS + READ_NS for row in range(1, SLOTS)}
     analysis = [f".tran 1n {last + FRAME_NS:.1f}n 0 20n",
@@ -129,7 +125,7 @@ def check_levels(header, netlist, folder, codes, vdd, temp, frames=2):
 
 def analog_power(header, netlist, folder, codes, vdd, temp, frames):
     """Mean supply power in uW over continuous frames, IREF counted at VDD, OUT into 2 pF."""
-    schedule, begin = scan(codes, vdd, frames, quick=True)
+    schedule, begin = scan(codes, vdd, frames)
     stop = begin + frames * FRAME_NS
     analysis = [f".tran 1n {stop:.1f}n 0 5n", f".meas tran supply_a avg i(vdd) from={begin:.1f}n to={stop:.1f}n"]
     log = ngspice.run(deck(header, netlist, schedule, vdd, temp, "analog power while scanning", analysis),

@@ -136,11 +136,11 @@ def test_garbled_waveform_file_fails(tmp_path):
 FRAME = 17 * SLOT
 
 
-def mode_record(relock_frames=8, written_drop=0.1, resume_shift=0.0):
+def mode_record(relock_frames=18, written_drop=0.1, resume_shift=0.0):
     """A clean mode sequence: pass, release, relock, scan, stop on row 7, resume. Times in frames."""
     step = 5e-9
-    stop_at, stop_end = 16.3 * FRAME, 18.1 * FRAME
-    time = np.arange(0, 40 * FRAME, step)
+    stop_at, stop_end = 26.3 * FRAME, 28.1 * FRAME
+    time = np.arange(0, 60 * FRAME, step)
     waves = {name: np.zeros(len(time)) for name in ("out", "col", "valid", "cal", "win", "selected")}
     slots = np.zeros(len(time), dtype=int)
 
@@ -175,7 +175,7 @@ def mode_record(relock_frames=8, written_drop=0.1, resume_shift=0.0):
     second = calibrate(stop_end + 0.3e-6, stop_end + 0.3e-6 + 2 * FRAME)
     waves["valid"][time >= second] = 0.0
     scan_from(second, resume_shift)
-    waves["valid"][time >= second + 8 * FRAME] = VDD
+    waves["valid"][time >= second + 18 * FRAME] = VDD
 
     for bit in range(5):
         waves[f"slot{bit}"] = np.where(slots >> bit & 1, VDD, 0.0)
@@ -186,12 +186,12 @@ def test_modes_clean_sequence_passes_every_check():
     time, waves, stop_at, stop_end = mode_record()
     checks = measure.mode_checks(time, waves, VDD, stop_at, stop_end)
     assert {name: passed for name, (passed, _) in checks.items()} == dict.fromkeys(checks, True)
-    assert checks["relock_frames"][1] == pytest.approx(13.0, abs=0.01)
+    assert checks["relock_frames"][1] == pytest.approx(23.0, abs=0.01)
     assert checks["write_applied"][1] == pytest.approx(100.0, abs=0.5)
 
 
 @pytest.mark.parametrize("change, failed", [
-    ({"relock_frames": 7}, "relock_frames"),
+    ({"relock_frames": 17}, "relock_frames"),
     ({"written_drop": 0.04}, "write_applied"),
     ({"resume_shift": 0.03}, "resume"),
 ])
