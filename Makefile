@@ -8,7 +8,7 @@ CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buf
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_OPTS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl layout flow sim bench crossings trim trim-seeds gain-mismatch recording plots test pytest signoff clean
+.PHONY: all netlists rtl layout flow sim bench crossings trim trim-seeds gain-mismatch recording column-load plots test pytest signoff clean
 
 all: netlists rtl layout flow
 
@@ -88,6 +88,13 @@ recording: all
 	signoff sim signoff/column.toml model --corner tt --out $(RECORDING)
 	$(PYTHON) -m ibara_column.recording --parameters $(RECORDING)/spec/model/tt/model_parameters.json \
 	    --case tests/cases/recording.json --plot doc/plots/recording.png
+
+# COL's capacitance by part and row 1's gate coupling, on the extraction at one corner
+LOAD        := $(BUILD)/column_load
+column-load: all
+	signoff sim signoff/column.toml model --corner $(CORNER) --out $(LOAD)
+	$(PYTHON) -m ibara_column.column_load --header $(LOAD)/spec/model/$(CORNER)/header.spice \
+	    --netlist $(LOAD)/spec/model/$(CORNER)/cells.spice --folder $(LOAD)/parts
 
 # The datasheet's PNG plots, from the waveforms of the last signoff run (or SPEC=folder).
 SPEC        ?= $(BUILD)/signoff/column/spec

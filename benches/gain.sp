@@ -103,6 +103,7 @@ let gate_shift_mv = 1e3 * (tran1.gate_history_v - gate_settled_v)
 echo "history_db = $&history_db"
 echo "settled_db = $&settled_db"
 echo "gain_db = $&gain_db"
+rusage time
 echo "gate_shift_mv = $&gate_shift_mv"
 .endc
 .end

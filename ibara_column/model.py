@@ -274,8 +274,9 @@ def rcol_line(netlist):
     return " ".join(words)
 
 
-def blocks_deck(header, netlist, vdd, temp):
-    """The column's blocks in stop mode on row 8, each block's COL pin through its own ammeter."""
+def blocks_deck(header, netlist, vdd, temp, control=None):
+    """The column's blocks in stop mode on row 8, each block's COL pin through its own ammeter.
+    control replaces the model's analyses (and may add elements ahead of its .control)."""
     electrodes = [f"xe{row} S{row} IN{row} electrode" for row in range(1, 17) if row != STOP_ROW]
     sources = [f"vs{row} S{row} 0 0" for row in range(1, 17) if row != STOP_ROW]
     selects = [f"vseln{slot} SELN{slot} 0 {{vdd}}" for slot in SELECT_OFF]
@@ -334,7 +335,7 @@ def blocks_deck(header, netlist, vdd, temp):
         "gcal 0 xcore.gate0 TEST 0 1e-15",
         f"grow 0 xcore.gate{STOP_ROW} TEST 0 1e-15",
         "",
-        blocks_control(vdd),
+        control if control is not None else blocks_control(vdd),
         ".end", ""])
 
 

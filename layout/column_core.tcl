@@ -4,7 +4,7 @@
 
 # ---- device sizes (um) ------------------------------------------------------
 set m1_w    20;   set m1_l    0.5;  set m1_nf  10
-set m2_w    5;    set m2_l    0.35; set m2_nf  2
+set m2_w    8;    set m2_l    0.35; set m2_nf  2
 set mcp_w   5;    set mcp_l   1
 set mcn_w   2;    set mcn_l   1
 set m0_w    1;    set m0_l    0.5
@@ -29,11 +29,12 @@ set sel_y0     1.0
 set x_y0       [expr {$sel_y0 + $rows * $pitch}]
 set col_y      [expr {$x_y0 + $rows * $pitch + 1.2}]
 set p_y        [expr {$col_y + 2.4}]
-set trunk_y    [expr {$p_y - 0.3}]
+set trunk_y    $col_y
 set trunk_w    0.3
 set on_y0      [expr {$p_y + $m1_w + 3.3}]
 set gate_y0    [expr {$on_y0 + ($rows + 1) * $pitch}]
-set vpr_y      [expr {$gate_y0 + ($rows + 1) * $pitch}]
+set gate_pitch 1.2
+set vpr_y      [expr {$gate_y0 + ($rows - 1) * $gate_pitch + 2 * $pitch}]
 set v1_y       [expr {$vpr_y + $pitch}]
 set n_y        [expr {$v1_y + 1.6}]
 
@@ -130,7 +131,6 @@ load column_core -silent
 box values 0 0 0 0
 set gate_lane 2.0
 set x_lane 5.3
-set sel_lane 8.0
 set m0_x 5.0
 
 # ---- input line: dummy, mirrored row sequence, dummy --------------------------------
@@ -142,12 +142,12 @@ for {set s 0} {$s < [llength $order]} {incr s} {
     set half [expr {$s < $rows ? "a" : "b"}]
     set x [expr {$m1_cell + $gap + $s * $slot}]
     lappend slot_x $x
-    set gate_y [expr {$gate_y0 + $row * $pitch}]
+    set gate_y [expr {$gate_y0 + $row * $gate_pitch}]
     set on_y   [expr {$on_y0 + $row * $pitch}]
     set xn_y   [expr {$x_y0 + $row * $pitch}]
     set sel_y  [expr {$sel_y0 + $row * $pitch}]
 
-    # input device half and its drain bar, shared with the cascode's source
+    # input device half and its drain bar to the x track
     input_half M1_${row}${half} $x $p_y 0
     set top [expr {$p_y + $m1_w + 1.31}]
     via1 [expr {$x + $gate_lane}] [expr {$top - 0.515}]
@@ -155,36 +155,12 @@ for {set s 0} {$s < [llength $order]} {incr s} {
     via2 [expr {$x + $gate_lane}] [expr {$top + 0.44}]
     vwire m3 [expr {$x + $gate_lane}] [expr {$top + 0.44}] $gate_y 0.38
     via2 [expr {$x + $gate_lane}] $gate_y
-    rect m2 [expr {$x + 1.2}] [expr {$p_y + 1.8}] [expr {$x + $m1_cell + $gap + 0.73}] [expr {$p_y + 2.2}]
+    rect m2 [expr {$x + 1.2}] [expr {$p_y + 1.8}] [expr {$x + $m1_cell - 0.9}] [expr {$p_y + 2.2}]
     via2 [expr {$x + $x_lane}] [expr {$p_y + 2.0}]
     vwire m3 [expr {$x + $x_lane}] [expr {$p_y + 2.0}] $xn_y 0.38
     via2 [expr {$x + $x_lane}] $xn_y
 
-    # cascode and select half, two fingers on one shared drain
-    # The drain strip is left without metal1 and contacted once at its foot,
-    # because full-length metal on COL couples into the sources and the well.
     set cx [expr {$x + $m1_cell + $gap}]
-    device sky130_fd_pr__pfet_01v8 M2_${row}${half} $cx $p_y w $m2_w l $m2_l nf $m2_nf \
-        topc 0 viagb 100 viasrc 0
-    set finger [expr {$m2_l + 0.29}]
-    set drain_x [expr {$cx + 0.57 + $finger}]
-    if {$s == 0} { set first_drain $drain_x }
-    set pad_x [expr {$cx + 0.57 + $finger / 2.0}]
-    via1 [expr {$cx + 0.57}] [expr {$p_y + 2.0}]
-    # sources bridged above the drain, gate heads joined below it
-    rect m1 [expr {$cx + 0.455}] [expr {$p_y + $m2_w + 0.6}] [expr {$cx + 0.685 + 2 * $finger}] [expr {$p_y + $m2_w + 0.95}]
-    rect m1 [expr {$pad_x - 0.155}] [expr {$p_y + 0.4}] [expr {$pad_x + $finger + 0.155}] [expr {$p_y + 0.63}]
-    cut mcon $drain_x [expr {$p_y + 1.1}] 0.085
-    via1 $drain_x [expr {$p_y + 1.1}]
-    via2 $drain_x [expr {$p_y + 1.1}]
-    vwire m3 $drain_x [expr {$p_y + 1.1}] $trunk_y 0.38
-    via3 $drain_x $trunk_y
-    via1 $pad_x [expr {$p_y + 0.515}]
-    hwire m2 [expr {$p_y + 0.515}] $pad_x [expr {$x + $sel_lane}] 0.32
-    via2 [expr {$x + $sel_lane}] [expr {$p_y + 0.515}]
-    vwire m3 [expr {$x + $sel_lane}] [expr {$p_y + 0.515}] $sel_y 0.38
-    via2 [expr {$x + $sel_lane}] $sel_y
-
     # cancelling PMOS half: source and drain to ON, gate to the row's gate
     set kx [expr {$cx + $m2_cell + $gap}]
     set on_x [expr {$kx + $mcp_cell + 0.1}]
@@ -241,18 +217,67 @@ for {set s 0} {$s < [llength $order]} {incr s} {
 }
 input_half dummy_right [expr {$line_end - $m1_cell}] $p_y 1
 
+# ---- cascode cluster ----------------------------------------------------------------
+# The cascodes sit together past the input line, so that COL is a short trunk instead
+# of one that runs the length of the line. Each reaches its row's x and select tracks.
+set cascode_pitch [expr {$m2_cell + $gap}]
+set cluster_x     [expr {$line_end + 2.0}]
+set cluster_end   [expr {$cluster_x + $rows * $cascode_pitch}]
+set finger        [expr {$m2_l + 0.29}]
+for {set row 0} {$row < $rows} {incr row} {
+    set cx [expr {$cluster_x + $row * $cascode_pitch}]
+    set xn_y   [expr {$x_y0 + $row * $pitch}]
+    set sel_y  [expr {$sel_y0 + $row * $pitch}]
+    device sky130_fd_pr__pfet_01v8 M2_$row $cx $p_y w $m2_w l $m2_l nf $m2_nf \
+        topc 0 viagb 100 viasrc 0 viadrn 0
+
+    # Every strip is left without metal1 and contacted once near its foot,
+    # because full-length metal beside the drain couples COL into the sources.
+    set drain_x [expr {$cx + 0.57 + $finger}]
+    if {$row == 0} { set first_drain $drain_x }
+    cut mcon $drain_x [expr {$p_y + 1.1}] 0.085
+    via1 $drain_x [expr {$p_y + 1.1}]
+    via2 $drain_x [expr {$p_y + 1.1}]
+    vwire m3 $drain_x [expr {$p_y + 1.1}] $trunk_y 0.38
+    via3 $drain_x $trunk_y
+
+    # gate heads joined below the drain, down to the select track
+    set pad_x [expr {$cx + 0.57 + $finger / 2.0}]
+    set sel_x [expr {$cx + 0.2}]
+    rect m1 [expr {$pad_x - 0.155}] [expr {$p_y + 0.4}] [expr {$pad_x + $finger + 0.155}] [expr {$p_y + 0.63}]
+    via1 $pad_x [expr {$p_y + 0.515}]
+    hwire m2 [expr {$p_y + 0.515}] $pad_x $sel_x 0.32
+    via2 $sel_x [expr {$p_y + 0.515}]
+    vwire m3 $sel_x [expr {$p_y + 0.515}] $sel_y 0.38
+    via2 $sel_x $sel_y
+
+    # both source strips down to the x track
+    set source_x [expr {$cx + 0.57 + 2 * $finger}]
+    set x_x [expr {$cx + 2.2}]
+    foreach sx [list [expr {$cx + 0.57}] $source_x] {
+        cut mcon $sx [expr {$p_y + 2.0}] 0.085
+        via1 $sx [expr {$p_y + 2.0}]
+    }
+    hwire m2 [expr {$p_y + 2.0}] [expr {$cx + 0.57}] $x_x 0.32
+    via2 $x_x [expr {$p_y + 2.0}]
+    vwire m3 $x_x [expr {$p_y + 2.0}] $xn_y 0.38
+    via2 $x_x $xn_y
+}
+
 # ---- wells and rails ----------------------------------------------------------------
-rect nwell -0.3 [expr {$p_y - 0.3}] [expr {$line_end + 0.3}] [expr {$p_y + $m1_w + 1.6}]
-rect m1 -2.0 [expr {$p_y - 0.7}] $line_end [expr {$p_y + 0.115}]
+rect nwell -0.3 [expr {$p_y - 0.3}] [expr {$cluster_end + 0.3}] [expr {$p_y + $m1_w + 1.6}]
+rect m1 -2.0 [expr {$p_y - 0.7}] $cluster_end [expr {$p_y + 0.115}]
 set rail_vss [expr {$n_y + $mcn_w + 1.26}]
-set strap_x [expr {$line_end + 1.9}]
+set strap_x [expr {$cluster_end + 1.9}]
 rect m1 -0.5 [expr {$rail_vss - 0.115}] [expr {$strap_x + 0.5}] [expr {$rail_vss + 0.6}]
 
 # ---- tracks ---------------------------------------------------------------------------
 for {set row 0} {$row < $rows} {incr row} {
-    foreach y0 [list $sel_y0 $x_y0 $on_y0 $gate_y0] {
-        hwire m2 [expr {$y0 + $row * $pitch}] $left_edge $line_end $track_w
+    foreach y0 [list $sel_y0 $x_y0] {
+        hwire m2 [expr {$y0 + $row * $pitch}] $left_edge $cluster_end $track_w
     }
+    hwire m2 [expr {$on_y0 + $row * $pitch}] $left_edge $line_end $track_w
+    hwire m2 [expr {$gate_y0 + $row * $gate_pitch}] $left_edge $line_end $track_w
     pin SEL$row m2 [expr {$left_edge + 0.2}] [expr {$sel_y0 + $row * $pitch}]
     pin ON$row m2 [expr {$left_edge + 0.2}] [expr {$on_y0 + $row * $pitch}]
 }
@@ -266,6 +291,14 @@ pin V1 m2 [expr {$left_edge + 0.2}] $v1_y
 set shields [list [expr {$on_y0 - $pitch}] [expr {$gate_y0 - $pitch}] [expr {$vpr_y - $pitch}]]
 foreach y $shields {
     hwire m2 $y -1.5 $line_end $track_w
+    via2 -1.5 $y
+}
+
+# A narrow VDD track between neighbouring gate tracks keeps a row's step off
+# the next row's gate.
+for {set row 0} {$row < $rows - 1} {incr row} {
+    set y [expr {$gate_y0 + ($row + 0.5) * $gate_pitch}]
+    hwire m2 $y -1.5 $line_end 0.2
     via2 -1.5 $y
 }
 vwire m3 -1.5 [expr {$p_y - 0.3}] [lindex $shields end] 0.38
@@ -325,7 +358,7 @@ for {set c 0} {$c <= $rows + 1} {incr c} {
     set drop_x [expr {$x - 0.4}]
     set slot_index [expr {max(0, min(int(($drop_x - $m1_cell - $gap) / $slot), 2 * $rows - 1))}]
     set lane_x [expr {[lindex $slot_x $slot_index] + 9.0}]
-    set gate_y [expr {$gate_y0 + $row * $pitch}]
+    set gate_y [expr {$gate_y0 + $row * $gate_pitch}]
     set jog_y [expr {$vpr_y - 0.4}]
     rect m4 [expr {$x - 0.6}] [expr {$block_y - 0.6}] [expr {$x + $cin_side / 2.0 + 0.4}] [expr {$block_y - 0.1}]
     vwire m4 $drop_x $block_y $jog_y 0.4
@@ -372,9 +405,9 @@ set rcol_top [expr {$rcol_y + $rcol_l + 5.29}]
 via1 [expr {$rcol_x + 0.74}] $col_y
 vwire m2 [expr {$rcol_x + 0.74}] $col_y $trunk_y 0.32
 via23 [expr {$rcol_x + 0.74}] $trunk_y
-# COL trunk on metal4 above the VDD rail, clear of the switching tracks
+# COL trunk on metal4 below the VDD rail, from the cascode cluster to R_col
 hwire m4 $trunk_y $first_drain [expr {$rcol_x + 0.74}] $trunk_w
-pin COL m4 [expr {$line_end + 0.5}] $trunk_y
+pin COL m4 [expr {$first_drain + 0.5}] $trunk_y
 rect m1 [expr {$rcol_x + 0.615}] [expr {$rcol_top - 2.7}] [expr {$rcol_x + 0.865}] [expr {$rcol_top + 0.115}]
 rect m1 [expr {$rcol_x + 0.2}] [expr {$rcol_y - 1.6}] [expr {$rcol_x + 1.3}] [expr {$rcol_y + 0.115}]
 hwire m1 [expr {$rcol_y - 1.1}] $strap_x [expr {$rcol_x + 0.75}] 1.0

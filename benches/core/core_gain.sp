@@ -122,5 +122,6 @@ echo "irow_ua = $&irow_ua"
 ac lin 1 1k 1k
 let gain_db = db(v(col) / v(s8))
 echo "gain_db = $&gain_db"
+rusage time
 .endc
 .end
