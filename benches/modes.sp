@@ -81,7 +81,7 @@ xdut VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15 IN1
 + OUT IREF VCM clk rst_n cal stop stop_row0 stop_row1 stop_row2 stop_row3 stop_row4
 + cfg_we cfg_addr0 cfg_addr1 cfg_addr2 cfg_addr3 cfg_addr4
 + cfg_data0 cfg_data1 cfg_data2 cfg_data3 cfg_data4 cfg_data5 cfg_data6 cfg_data7
-+ slot0 slot1 slot2 slot3 slot4 sample valid column
++ slot0 slot1 slot2 slot3 slot4 sample valid alarm column
 cload OUT 0 2p
 
 * ---- rows selected at once ------------------------------------------------------------------

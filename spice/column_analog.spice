@@ -4,7 +4,7 @@
 
 .subckt column_analog VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15 IN16
 + OUT IREF VCM SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16
-+ B0 B1 B2 B3 B4 WIN CAL
++ B0 B1 B2 B3 B4 WIN CAL RHI RLO
 
 * ---- bias -------------------------------------------------------------------
 xbias   VDD VSS IREF V1 V0 VBN VBD VCD VBO VBB                          bias_mirror
@@ -23,5 +23,6 @@ xcore   VDD VSS IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN1
 xdac    VDD VSS COL B0 B1 B2 B3 B4 VBD VCD                              trim_dac
 xservo  VDD VSS COL VCM WIN HOLD VBO                                    servo
 xbuffer VDD VSS COL OUT VBB                                             out_buffer
+xrange  VDD VSS COL VCM WIN VBN RHI RLO                                 range_detector
 
 .ends column_analog

@@ -25,5 +25,5 @@ xe16 S16 IN16 electrode
 * ---- column and its 2 pF load ------------------------------------------------------
 xdut VDD 0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15 IN16
 + OUT IREF VCM SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12
-+ SELN13 SELN14 SELN15 SELN16 B0 B1 B2 B3 B4 WIN CAL column_analog
++ SELN13 SELN14 SELN15 SELN16 B0 B1 B2 B3 B4 WIN CAL RHI RLO column_analog
 cload OUT 0 2p
