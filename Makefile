@@ -4,7 +4,7 @@
 SHELL       := /bin/bash
 PYTHON      ?= python3
 BUILD       := build
-CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buffer limit_detector
+CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buffer range_detector
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_OPTS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
