@@ -30,7 +30,7 @@ module sequencer (
     localparam logic [4:0] CODE_RESET      = 5'd16;
     localparam logic [7:0] LENGTH_RESET    = 8'd120;
     localparam logic [4:0] ADDR_LENGTH     = 5'd17;
-    localparam logic [1:0] WINDOW_START    = 2'd2;     // continuous window from 195 ns
+    localparam logic [1:0] WINDOW_START    = 2'd2;     // continuous window from the falling edge in phase 2 (244 ns)
     localparam logic [1:0] COARSE_START    = 2'd1;     // coarse window from 98 ns
     localparam logic [3:0] IN_RANGE_CLOSES = 4'd8;
     localparam logic [4:0] COARSE_LIMIT    = 5'd16;
@@ -340,6 +340,8 @@ module sequencer (
     logic        cal_open;
     logic        settling;
     logic        window_rise;
+    logic        window_late;
+    logic        window_coarse;
     logic        window_fall;
     logic        early_select;
     logic [1:0]  window_start;
@@ -372,11 +374,13 @@ module sequencer (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            sample_slot <= 1'b0;
-            window_rise <= 1'b0;
+            sample_slot   <= 1'b0;
+            window_rise   <= 1'b0;
+            window_coarse <= 1'b0;
         end else begin
-            sample_slot <= phase_next == 2'd3;
-            window_rise <= scanning_next && slot_next == 5'd0 && phase_next >= window_start;
+            sample_slot   <= phase_next == 2'd3;
+            window_rise   <= scanning_next && slot_next == 5'd0 && phase_next >= window_start;
+            window_coarse <= mode_next == COARSE;
         end
     end
 
@@ -386,6 +390,14 @@ module sequencer (
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) window_fall <= 1'b0;
         else          window_fall <= window_rise & sample_slot;
+    end
+
+    // Outside the coarse part the window opens half a clk period after its
+    // phase edge, at 244 ns: a window of 98 ns corrects 0.35 to 0.39 of COL's
+    // error a frame at every corner, where 147 ns corrects more than half.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) window_late <= 1'b0;
+        else          window_late <= window_rise;
     end
 
     // ---- early calibration select ------------------------------------------
@@ -402,7 +414,7 @@ module sequencer (
     assign sel_n  = early_select ? ~17'd1 : sel_n_slot;
     assign code   = early_select ? row_code[0] : code_slot_reg;
     assign sample = sample_slot & ~early_select;
-    assign win    = cal_open | (window_rise & ~window_fall);
+    assign win    = cal_open | (window_rise & (window_coarse | window_late) & ~window_fall);
     assign pr_cal = cal_open | settling;
     assign slot   = slot_count;
 

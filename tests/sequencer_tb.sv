@@ -189,7 +189,8 @@ module sequencer_tb;
 
     // after: what preceded slot 0. early_at_end: this frame's slot 16 hands
     // over to a scanned slot 0. coarse: the calibration row is selected in
-    // slot 16 too, and the window opens at phase 1 instead of phase 2.
+    // slot 16 too, and the window opens at the phase 1 edge instead of the phase 2
+    // falling edge.
     task automatic check_frame(input bit expect_valid, input int after = AFTER_SCAN,
                                input bit early_at_end = 1'b1, input bit coarse = 1'b0);
         int opens;
@@ -208,7 +209,7 @@ module sequencer_tb;
                 check(!pr_cal, "scanning: pseudo-resistors high");
                 check(valid == expect_valid, $sformatf("slot %0d phase %0d: valid", row, phase));
                 check(alarm == expected_alarm, $sformatf("slot %0d phase %0d: alarm", row, phase));
-                check(win == (row == 0 && phase >= start),
+                check(win == (row == 0 && (phase > start || (coarse && phase == start))),
                       $sformatf("slot %0d phase %0d: window", row, phase));
                 if (phase == 0 && row == 0 && after == AFTER_SCAN)
                     check(sel_change == fall_before_rise, "calibration row selected at slot 16's last falling edge");
@@ -218,8 +219,13 @@ module sequencer_tb;
                     check(sel_change == last_rise, "select changes at the phase 0 edge");
                 else
                     check(code_change < last_rise, "code changes with the select only");
-                if (row == 0 && phase == start)
-                    check(window_rise == last_rise, $sformatf("window opens at the phase %0d edge of slot 0", start));
+                if (row == 0 && phase == start && coarse)
+                    check(window_rise == last_rise, "coarse window opens at the phase 1 edge of slot 0");
+                if (row == 0 && phase == start && !coarse) begin
+                    @(negedge clk);
+                    #1;
+                    check(win && window_rise == last_fall, "window opens at the phase 2 falling edge of slot 0");
+                end
                 if (row == SLOTS - 1 && phase == 3) begin
                     @(negedge clk);
                     #1;

@@ -77,7 +77,7 @@ def test_reference_windows_of_the_coarse_part_and_of_continuous_scan():
     reference, inputs = scanning_reference()
     scan = [(edge, slot, phase) for edge, _, slot, phase, ports in run_reference(reference, inputs, FRAME)
             if ports["win"]]
-    assert scan == [("rising", 0, 2), ("falling", 0, 2), ("rising", 0, 3)]
+    assert scan == [("falling", 0, 2), ("rising", 0, 3)]
 
 
 def test_reference_coarse_part_selects_the_calibration_row_in_slot_16():
@@ -230,8 +230,8 @@ def test_bench_passes_on_the_rtl(tmp_path):
 
 def test_bench_counts_a_planted_window_slip(tmp_path):
     # Deliberate test bug: the servo window closes on the rising edge after phase 3.
-    rtl = patched_rtl(tmp_path, "assign win    = cal_open | (window_rise & ~window_fall);",
-                      "assign win    = cal_open | window_rise;")
+    rtl = patched_rtl(tmp_path, "assign win    = cal_open | (window_rise & (window_coarse | window_late) & ~window_fall);",
+                      "assign win    = cal_open | (window_rise & (window_coarse | window_late));")
     code, figures, output = run_bench(rtl, tmp_path / "build")
     assert code == 0, output[-3000:]
     assert figures["failures"] > 0 and figures["x_outputs"] == 0

@@ -18,8 +18,8 @@ SUMMARY = re.compile(r"^sequencer_tb: (\d+) checks, (\d+) mismatches$", re.MULTI
 # product, and the testbench must report it.
 PLANTED = {
     "window_closes_on_rising_edge": (
-        "assign win    = cal_open | (window_rise & ~window_fall);",
-        "assign win    = cal_open | window_rise;",
+        "assign win    = cal_open | (window_rise & (window_coarse | window_late) & ~window_fall);",
+        "assign win    = cal_open | (window_rise & (window_coarse | window_late));",
     ),
     "fine_part_of_nine_frames": (
         "LAST_FINE       = 4'd9",

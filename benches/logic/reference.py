@@ -12,7 +12,7 @@ UNIT            = 256
 CODE_RESET      = 16
 LENGTH_RESET    = 120
 ADDR_LENGTH     = 17
-WINDOW_START    = 2              # continuous and fine window from phase 2 (195 ns)
+WINDOW_START    = 2              # continuous and fine window from phase 2's falling edge (244 ns)
 COARSE_START    = 1              # coarse window from phase 1 (98 ns)
 IN_RANGE_CLOSES = 8
 COARSE_LIMIT    = 16
@@ -83,6 +83,7 @@ class SequencerReference:
         self.code_held      = CODE_RESET
         self.valid          = False
         self.window_shut    = False
+        self.window_late    = False
         self.early          = False
         self.out_of_range   = False
         self.closes         = 0
@@ -235,6 +236,7 @@ class SequencerReference:
             return
         now = self.position
         self.window_shut = self.window_rises() and now.phase == PHASES - 1
+        self.window_late = self.window_rises()
         nxt = self.following()
         self.early = (now.phase == PHASES - 1 and now.slot == LAST_SLOT and
                       now.mode in SCANNING and nxt.mode in SCANNING and nxt.slot == 0)
@@ -256,7 +258,8 @@ class SequencerReference:
         return {
             "sel_n":  deselect_all_but(0) if self.early else selects,
             "code":   self.codes[0] if self.early else self.code_held,
-            "win":    int(calibrating or (self.window_rises() and not self.window_shut)),
+            "win":    int(calibrating or (self.window_rises() and (now.mode == COARSE or self.window_late)
+                                            and not self.window_shut)),
             "pr_cal": int(calibrating or settling),
             "sample": int(now.phase == PHASES - 1 and not self.early),
             "slot":   now.slot,
