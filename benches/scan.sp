@@ -92,7 +92,7 @@ cload OUT 0 2p
 * (run without a step, tt), which at about 175 V/V reads as 0.2 to 2 mV at OUT, the size of
 * the 1% limit (doc/failures.rst, notes 25 and 26). The charge and current tolerances keep the
 * femtoampere leakage of the gates resolved.
-.option abstol=1e-15 chgtol=1e-17 reltol=3e-5 klu
+.option abstol=1e-15 chgtol=1e-17 reltol=1e-4 klu
 
 .control
 save v(OUT) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid)
