@@ -37,9 +37,9 @@ device generators, in a mirrored order with the calibration row in the middle an
 dummy capacitor units, and the column's figures are simulated on its extraction.
 
 A SystemVerilog sequencer, clock-gated and taken through the kit's stock OpenROAD flow (section
-11), drives the selects, the codes and the servo window, and starts a calibration pass by itself
-when a limit detector finds HOLD at the end of the servo leg's authority, as after a supply step
-(section 5; the detector cell is built, but not yet wired into the column, section 12). A Python
+11), drives the selects, the codes and the servo window. A range detector judges COL against VCM as
+each window closes, so the sequencer relocks, and if need be runs a calibration pass, by itself
+when the column loses lock (sections 5 and 12). A Python
 model of the column, with its parameters from block simulations at each corner, is compared with
 the transistors and estimates what ngspice cannot simulate (section 8).
 
@@ -141,8 +141,8 @@ The macro has the ports listed below.
      - mode requests, synchronised inside
    * - stop_row[4:0]
      - input
-     - slot held in stop mode, 0 is the calibration row, values above 16 hold row 16; not
-       synchronised inside, so hold it still from before a stop request until the stop ends
+     - slot held in stop mode, 0 is the calibration row, values above 16 hold row 16; sampled
+       when the synchronised stop request rises, so it may change at any time
    * - cfg_we, cfg_addr[4:0], cfg_data[7:0]
      - input
      - register write on the rising clk edge
@@ -154,7 +154,8 @@ The macro has the ports listed below.
      - high in phase 3 of every slot (293 ns to the end of the slot, to 342 ns in slot 16)
    * - valid
      - output
-     - low through every calibration pass, release and relock, automatic passes included
+     - low through every calibration pass, release and relock (coarse and fine parts), and
+       while ``alarm`` is high
    * - alarm
      - output
      - high after three automatic calibration passes in a row have failed to relock, cleared by
@@ -189,8 +190,10 @@ the pass length to 120.
 
 A frame is seventeen slots of four clk periods (390.6 ns). The select and the DAC code change
 together on the rising clk edge that starts phase 0. OUT is read 340 ns after the select. In
-continuous scanning the servo window opens on the rising edge of phase 3 of slot 0 (293 ns) and
-closes on the next falling clk edge (342 ns), 49 ns before the next select.
+continuous scanning the servo window opens on the falling clk edge in phase 2 of slot 0
+(244 ns) and closes on the falling clk edge in phase 3 (342 ns), 49 ns before the next select.
+This 98 ns window corrects 0.345 to 0.394 of the column's error a frame (``servo_frame`` bench,
+section 7).
 
 Note that the calibration row and its code are selected early, on the falling clk edge of
 phase 3 of slot 16 (342 ns), just after row 16 has been read, so that row 16's step has settled
@@ -223,14 +226,19 @@ every cal request and every stop exit. A stop request waits until release and re
      - shut
      - low for four frames, then ramping off
      - five frames
-   * - relock
-     - slots 0 to 16
-     - the whole of slot 0
+   * - relock, coarse part
+     - slots 0 to 15, calibration row in slots 16 and 0
+     - 98 to 342 ns of slot 0
      - high resistance
-     - eight frames
+     - 8 frames or more, 16 closes at most
+   * - relock, fine part
+     - slots 0 to 16
+     - 244 to 342 ns of slot 0
+     - high resistance
+     - ten frames
    * - continuous
      - slots 0 to 16
-     - phase 3 of slot 0
+     - 244 to 342 ns of slot 0
      - high resistance
      - until stop or cal
    * - stop
@@ -241,28 +249,26 @@ every cal request and every stop exit. A stop request waits until release and re
 
 Every row is deselected for the first four release frames while its gate is still held at
 V1, so that all seventeen gates freeze in the same select state, and the servo removes any
-common step during relock. In stop mode the servo's hold is guarded and the select step is
-cancelled in each row, so a stopped row keeps its level for the length of a stop.
+common step during the relock. In stop mode the servo's hold is guarded and the select step is
+cancelled in each row, so a stopped row keeps its level for the length of a stop. ``stop_row``
+is sampled when the synchronised stop request rises, so it may change at any time.
 
-The column starts a calibration pass by itself when HOLD has run out of authority. The limit
-detector's comparators (section 12) are latched as the servo window closes in slot 0 and hold
-their decision until the next window closes. The sequencer reads them on the rising clk edge
-that ends phase 0 of slot 1, 146 ns after the window closes, and acts on them one clk later.
-Only windows of continuous scan with ``valid`` high are counted; reset, a calibration pass,
-release, relock and stop restart the count. When four counted windows in a row find HOLD at
-either limit, ``valid`` falls and a calibration pass starts, as for a cal request, followed by the
-usual release and relock. An automatic pass has relocked once sixteen counted windows in a row
-(106 us) find HOLD at neither limit. After three automatic passes with no relock between them,
-the next trip starts no pass: ``alarm`` rises and the scan goes on with ``valid`` high. ``alarm``
-stays high until reset or a cal request, which also clears the count of passes. A stop and the
-pass on its exit leave ``alarm`` and the count as they are.
+The relock has two parts. In the coarse part the calibration row is selected in slot 16 as well
+as in slot 0, so the 244 ns window sees COL settled on it, and the servo slews HOLD by 6.0 to
+9.6 mV a window when COL is out of its linear range. The range detector (section 12) judges COL
+against VCM as each window closes. The coarse part ends at the end of the frame in which COL
+has been in range at eight closes in a row. The fine part then runs ten frames with the
+continuous window, and ``valid`` rises after it. When the relock starts in range, ``valid``
+rises 18 frames (120 us) after the release.
 
-In the analog netlist of this release the detector cell is not wired to the sequencer: its
-inputs ``lim_hi`` and ``lim_lo`` are held low in the ``d_cosim`` wrapper, so the transistor-level
-benches never start an automatic pass. The automatic pass, the retry limit and ``alarm`` are
-checked in the logic bench (section 11), and the detector alone in its block bench (section 12).
-A trial with the detector wired in found that a supply step does not bring HOLD to its limits in
-time (section 12), so the wiring is not part of this release.
+The column recovers by itself when it loses lock. In continuous scan, COL out of range at two
+window closes in a row clears ``valid`` and starts a coarse relock without a pass. A coarse part
+that finds COL out of range at its sixteenth close or later starts a calibration pass as a cal
+request would (an automatic pass), and the same limit holds in the relock after any pass. If the
+relock after the third automatic pass in a row also fails, ``alarm`` rises and the column scans
+on with ``valid`` low until reset or cal. A relock that comes into range clears the count of
+passes. The range detector's decisions are read on the rising clk edge that ends phase 0 of
+slot 1, 146 ns after the close, and judged one clk later. They are never judged in the fine part.
 
 
 6. Production trim
@@ -932,24 +938,21 @@ are five delay buffers and two loads that delay the twelve free registers to mat
 trees behind the gates, and those registers take 5.9 uW (``doc/failures.rst``, note 27).
 
 
-12. Limit detector
+12. Range detector
 ==================
 
-The limit detector (``xschem/limit_detector.sch``) compares HOLD with the two ends of the servo
-leg's authority. A replica of the fixed leg at VBN, three W 0.5 L 20 devices in series at the
-fixed leg's current density (about 0.17 uA), feeds a PMOS mirror into two diode stacks, whose
-gate levels are those at which the servo leg (W 9 L 8) would carry 1.2 and 0.15 of the fixed
-leg's current: about +-30% of the column's current, with the servo leg near 0.66 of the fixed leg
-when locked. Two five-transistor comparators (0.1 uA tails) compare HOLD with these levels, a
-common-source stage each gives a full swing with no idle current, and a latch each follows the
-comparator while the servo window is open and holds its decision while it is shut. The cell
-draws no current from HOLD but its gates'.
+The range detector (``xschem/range_detector.sch``) judges COL against VCM. Each side is a
+continuous comparator, an NMOS pair on COL and VCM whose offset is set by a W/L ratio of 19 and
+a 5:1 mirror, with its tail from a VBN stack at the fixed leg's current density (about 0.17 uA).
+A gain stage and a buffer inverter feed a master-slave latch that takes the decision on WIN's
+falling edge, so HI and LO hold until the next window closes. COL sits on two gates only, on
+the diode side of each mirror, and loads the column by 2.3 fF.
 
-The detector bench (``benches/blocks/detector.sp``) reads the thresholds on a copy with HOLD
-ramped by a source at 1 mV/us and the latch open, and the servo leg's current there on a
-replica; a second copy sees the kit's 10 pF hold capacitor charged at 1 mV/us with the window of
-continuous scan. The figures below are from ``signoff sim signoff/column.toml detector`` on
-commit bac0e76 (schematic).
+The block bench (``benches/blocks/range_detector.sp``) ramps COL by 1 mV a frame through
+170 kOhm onto 0.19 pF, with VCM through 10 kOhm and WIN through two inverters. The figures
+below are from ``signoff sim signoff/column.toml range_detector --samples 5`` at each corner on
+commit 2cf91a5 (schematic, five mismatch seeds). Every seed lies inside the 100 to 250 mV that
+the own rows ``range_hi`` and ``range_lo`` require.
 
 .. list-table::
    :header-rows: 1
@@ -958,51 +961,60 @@ commit bac0e76 (schematic).
      - tt
      - ss_cold
      - ff_hot
-   * - High threshold on HOLD (V)
-     - 1.050
-     - 1.041
-     - 1.069
-   * - Servo leg at the high threshold, of the fixed leg (design 1.2)
-     - 1.157
-     - 1.121
-     - 1.205
-   * - Low threshold on HOLD (V)
-     - 0.714
-     - 0.731
-     - 0.694
-   * - Servo leg at the low threshold, of the fixed leg (design 0.15)
-     - 0.161
-     - 0.151
-     - 0.168
-   * - Supply current, HOLD between the thresholds (uA)
-     - 0.60
-     - 0.52
-     - 0.72
-   * - Latest turn-over after the window opens (ns; the window is 49 ns)
-     - 4.6
-     - 2.8
-     - 6.6
-   * - Step on HOLD where the high comparator turns over (uV)
-     - 11
-     - 0
-     - 7
+   * - High threshold off VCM, nominal and seeds (mV)
+     - 154.1 (148.0 to 160.1)
+     - 154.1 (149.0 to 161.1)
+     - 158.1 (152.1 to 164.1)
+   * - Low threshold off VCM, nominal and seeds (mV)
+     - 140.0 (132.0 to 150.1)
+     - 132.0 (124.0 to 142.1)
+     - 152.1 (145.1 to 163.1)
+   * - Supply current, in range and tripped (uA)
+     - 0.37, 0.46
+     - 0.32, 0.40
+     - 0.49, 0.61
+   * - Kick at the strobe, COL and VCM (uV)
+     - 0.1, 23.7
+     - 0.1, 25.1
+     - 0, 14.2
+   * - Output edge after WIN falls (ns)
+     - 0.6
+     - 0.75
+     - 0.5
 
-The supply current is within the detector's 1 uA budget, and the outputs change only while the
-window is open. Its design failures are note 29 of ``doc/failures.rst``.
+The servo's correction and slew come from ``benches/blocks/servo_frame.sp`` (commit 2cf91a5,
+schematic): alpha is the share of COL's error that one window removes in closed loop with the
+calibration row selected, and the slew is HOLD's move in a window with COL held 0.3 V off VCM.
+The own rows ``servo_alpha`` (0.125 to 0.5, the 98 ns window) and ``servo_slew`` (5 mV at least,
+the coarse window) judge them at every corner.
 
-A trial wired the detector into the column (``LIMHI`` and ``LIMLO`` into the sequencer through the
-``d_cosim`` bridge) and ran the column at tt from the reset state through a 25 us pass, the
-release and the relock, then stepped VDD by 30 mV or 5 mV at 120 us (``signoff sim`` of two new
-decks on a working tree that was not merged; note 30 of ``doc/failures.rst``). The detector never
-reached a limit in the locked scan or in the relock, as intended, and the 5 mV step started no
-pass. But the 30 mV step started none either: COL went to 1.74 V within a frame and stayed there
-for the 210 us that followed, and no window closed with HOLD at a limit. The servo can move HOLD
-only by its OTA's tail current for 49 ns a frame onto 10 pF, about a microvolt a frame once COL
-has left the OTA's linear range, and HOLD's limits lie 130 to 200 mV from its lock. The 5 mV step
-put COL at 1.56 V, recovering by about 2.5 mV a frame (some 1.6 ms in all). The row has no
-supply rejection (section 8), so any supply step over about 1 mV takes the column out of its
-range for milliseconds, which a detector on HOLD cannot see in time. The own row ``supply_step``
-is therefore not in this release (section 13).
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - alpha, windows of 49, 98, 147 and 244 ns
+     - 0.165, 0.394, 0.593, 0.857
+     - 0.118, 0.345, 0.555, 0.853
+     - 0.157, 0.370, 0.553, 0.803
+   * - HOLD's slew in the coarse window, up and down (mV)
+     - 8.04, 7.41
+     - 6.42, 5.98
+     - 9.58, 8.82
+   * - HOLD's slew in a 49 ns window, up and down (mV)
+     - 1.68, 1.31
+     - 1.29, 1.08
+     - 2.00, 1.56
+   * - pr_bias replica loop, phase margin by ``.ac`` (deg) and unity-gain frequency
+     - 77.8, 63 kHz
+     - 78.0, 50 kHz
+     - 78.1, 74 kHz
+
+A supply step is not yet judged at transistor level: the own row ``supply_step`` is open
+(section 13). The first cut's detector on HOLD could not see one in time (note 30 of
+``doc/failures.rst``).
 
 
 13. Open items

@@ -391,17 +391,70 @@ both, the detector never found HOLD at a limit in the locked scan or in the relo
 step started no pass, as intended. The 30 mV step started none either, so the column did not
 recover: COL went to 1.74 V within a frame and was still at 1.741 V 180 us later.
 
-Cause: once COL leaves the servo OTA's linear range, the OTA gives its tail current and no more,
-for 49 ns a frame, onto the 10 pF hold capacitor, which moves HOLD by about a microvolt a frame,
-while the detector's limits lie 130 to 200 mV from HOLD's lock. And the row has no supply
-rejection (the model reads 1.01 mV/mV at the input, because M1's source moves with VDD and its
-gate follows by 0.11), so at the column's gain a 5 mV step already put COL at 1.56 V, from which it
+Cause: once COL leaves the servo OTA's linear range, the OTA gives its tail current for the
+open time of the window onto the 10 pF hold capacitor. With COL held 0.3 V off VCM, HOLD moves
+by 1.08 to 2.00 mV in a 49 ns window and by 5.98 to 9.58 mV in a 244 ns window
+(``servo_frame`` bench at ss_cold, tt and ff_hot, commit 2cf91a5). This note first gave about a
+microvolt a frame, a thousand times too low. At 1 to 2 mV a frame HOLD still needs some 200
+frames to reach the limits of a detector on HOLD, which lie 130 to 200 mV from its lock. And
+the row has no supply rejection (the model reads 1.01 mV/mV at the input, because M1's source
+moves with VDD and its gate follows by 0.11), so at the column's gain a 5 mV step already put
+COL at 1.56 V, from which it
 came back by about 2.5 mV a frame (some 1.6 ms). The plan's premise, that the servo clears small
 supply steps by itself in a few hundred microseconds and only steps beyond its authority need a
 pass, holds only for steps under about a millivolt.
 
-Not fixed. A detector on COL's own level (COL beyond a few hundred millivolts for four windows)
-would catch the step, but would also start a pass on a 5 mV step, which the requirement forbids;
-supply rejection at M1's source (a regulated row supply) would remove the cause. Either is a
-decision about the requirement or a new block. The wiring and the decks are not in this release,
-and ``supply_step`` stays open in ``signoff/pending``.
+Fixed in the plan and in part built. The detector now watches COL against VCM +-150 mV (the
+range detector, note 33), two closes out of range start a coarse relock with a window of
+244 ns that slews HOLD by 6 to 10 mV a frame, and a coarse part still out of range at its
+sixteenth close starts a pass. The own row ``supply_step`` that judges this at ss_cold is not
+built yet and stays open in ``signoff/pending``.
+
+31. Column time constant over budget
+====================================
+
+On the first drawing the model read tau_col at 55.7 ns at tt and 60.1 ns at ss_cold, against
+45 ns at ss_cold, because C_col was 253 fF: the COL trunk ran the 552 um input line on top of
+the VDD rail (102 fF of wiring) and the seventeen W=20 cascode drains added 118 fF. The
+previous slot's residual and row 16's share through the servo both scale as exp(-t/tau_col),
+so the scan's quiet slots carried about 0.4% of a falling step.
+
+Fix: the seventeen cascodes are gathered past the end of the line onto an 80 um metal4 trunk
+below the VDD rail, and narrowed to W=16 (two fingers on one bare drain strip). C_col reads
+177 fF at ss_cold (94.5 fF in the drains, 50.1 fF in wiring, ``make column-load``) and tau_col
+39.0, 42.2 and 34.9 ns at tt, ss_cold and ff_hot, with the gain at ff_hot at 42.06 dB
+(commit 972d87f). A 0.2 um VDD track between neighbouring gate tracks brings row 1's coupling
+to each neighbour from 0.31% to 0.005% of its gate capacitance.
+
+32. Continuous window too fast or too slow
+==========================================
+
+The first cut's continuous window (293 to 342 ns, 49 ns) corrected 0.118 of COL's error a frame
+at ss_cold, below the 1/8 that lets a comparison 4/alpha frames after a step fit in a short
+run, because the OTA's mirror takes 20 to 40 ns of every window. The plan's longer window from
+195 ns corrected 0.55 to 0.59 at every corner, above 1/2, which lets more of row 16's residual
+and of the calibration row's noise into every row. The ``servo_frame`` bench read 0.394, 0.345
+and 0.370 (tt, ss_cold, ff_hot) for a window of 98 ns (commit 2cf91a5).
+
+Fix: the sequencer opens the continuous window on the falling clk edge in phase 2 (244 ns) and
+closes it at 342 ns. The coarse window keeps its phase 1 edge (98 ns).
+
+33. Range detector kicking VCM
+==============================
+
+The first draft of the range detector kicked VCM by 1.34 mV at each strobe while one comparator
+was tripped: the latch's switch charge went back through the comparator's gain stage onto its
+VCM input, which is a high-impedance reference behind 10 kOhm. Buffer inverters between the gain
+stages and the latches bring the kick to 14 to 27 uV at VCM and 0.1 uV at COL (``range_detector``
+bench at every corner, commit 2cf91a5).
+
+34. Scan stopped by the solver at the release
+=============================================
+
+With ngspice's KLU solver at reltol 3e-5 the scan deck at tt stopped at 65 us, where the
+pseudo-resistors ramp off at the end of the release, with a time step too small on the bridge
+that drives PRCAL. At reltol 1e-4 with KLU the same deck ran through, 100 us in 210 CPU-seconds.
+
+Fix: the scan runs at reltol 1e-4 with KLU. The quiet gates' moves over the compared frames are
+printed with every run (``quiet_gate_uv``, ``gate_share_pct``), so the solver's share stays
+visible.
