@@ -256,3 +256,101 @@ section 6 of the datasheet and in the README's results table, which name their r
      - Sink margin 149 mV at ss_cold, shunt margin 502 mV at ff_hot.
      - ``v0_reg`` at every corner and at ff 60 C 1.7 V
 
+
+
+4. Review of the drawn core, the model, the logic and the flow
+==============================================================
+
+The landed column was read with its netlists, extraction, pending list and a clean-clone CI run,
+and worked through with independent stop-mode and servo decks. Its findings (D1 to D7) and those
+of a second pass over the revised plan (E1 to E5) are listed below with their fix and cover.
+Findings on the supply step are covered by the own row ``supply_step``, which is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Out of its linear range the servo moves HOLD by 1 to 2 mV a 49 ns window, so a detector
+       on HOLD trips some 200 frames after a 30 mV supply step and nothing clears a 5 mV step
+       for about 1.6 ms.
+     - fails in operation
+     - A range detector on COL (VCM +-150 mV, latched at each close); two closes out of range
+       start a coarse relock, a coarse part out of range at its sixteenth close starts a pass,
+       three failed relocks raise ``alarm``.
+     - ``range_detector`` block bench and own rows ``range_hi``, ``range_lo`` (5 seeds, every
+       corner); ``logic`` bench and its fault ``give_up_in_range``; own row ``supply_step``
+       open
+   * - D2
+     - The relock's full-slot window locks HOLD about 20 mV at OUT away from the continuous
+       window, whose 49 ns correct 1/25 of the error a frame at ss_cold, so the column walks
+       3.2 to 3.5 mV after ``valid``.
+     - row failing (scan)
+     - Coarse part over the settled 98 to 342 ns of slot 0 with the calibration row in slots 16
+       and 0, then ten fine frames with the continuous window; continuous window 244 to 342 ns
+       (note 32).
+     - ``servo_frame`` (own row ``servo_alpha``: 0.345 to 0.394); ``scan`` prints the walk
+       after ``valid``; ``modes`` checks the relock's frames
+   * - D3
+     - tau_col is 55.7 ns at tt and 60.1 ns at ss_cold on the extracted core.
+     - row failing (scan)
+     - Cascodes gathered on a short COL trunk, M2 at W=16 (note 31): 42.2 ns at ss_cold.
+     - ``model`` prints tau_col at every corner; ``make column-load``
+   * - D4
+     - Row 1's gate couples 0.34% of a neighbour's step.
+     - row at risk (scan)
+     - VDD shields between neighbouring gate tracks: 0.005% to each neighbour.
+     - ``make column-load`` prints row 1's coupling; ``scan``
+   * - D5
+     - CI takes 71 to 107 minutes, nine scan runs of 38 to 40 CPU-minutes each.
+     - CI aim missed
+     - One scan run a corner with both step phases and the walk, KLU in transients, shorter
+       runs in settle, trim, gain spread and long stop.
+     - CPU time of every sign-off run, printed by ``ibara_column/cputime.py`` at the end of
+       ``make test``
+   * - D6
+     - The gain bench runs at the default gmin; tau_col stands unacted; stop_row is not
+       synchronised.
+     - rule broken, fails in operation
+     - Gain at gmin 1e-15 S; tau_col as D3; stop_row sampled with the synchronised stop
+       request.
+     - ``gain``; ``logic`` bench moves stop_row near slot edges; ``tests/sequencer_tb.sv``
+   * - D7
+     - Failure note 30 gave the servo's slew as a microvolt a frame.
+     - wrong record
+     - Note 30 corrected from the servo's own run.
+     - ``servo_frame`` prints the slew in 49 ns and coarse windows
+   * - E1
+     - A coarse part of four closes leaves 7 to 20 mV at COL, which a short fine part cannot
+       walk off.
+     - row failing (supply_step, scan's walk)
+     - Eight in-range closes end the coarse part, then ten fine frames.
+     - ``scan`` (walk after ``valid``); ``supply_step`` open
+   * - E2
+     - Whether a 30 mV step ends in a pass depends on the coarse slew; a step down is beyond
+       the leg's reach.
+     - row at risk
+     - Frame limit of 16 closes (at most about 150 mV of HOLD at ff_hot's 9.6 mV a window).
+     - ``servo_frame`` (own row ``servo_slew``); ``supply_step`` open
+   * - E3
+     - A short pass after a supply step leaves every data row 65 to 100 mV off.
+     - wrong figure, CI aim missed
+     - CI rows stop at the pass request; the recovery through the 3.0 ms pass is a make target
+       outside CI.
+     - ``supply_step`` and its make target, open
+   * - E4
+     - The plan's CI levers lengthen the scan.
+     - CI aim missed
+     - Continuous correction near 0.35 to 0.39, both step phases in one run, comparisons 12
+       frames after each step, KLU.
+     - ``scan`` at every corner; the CPU time table of ``make test``
+   * - E5
+     - C_col cannot reach 0.19 pF with the drains and the trunk as drawn.
+     - row at risk
+     - Drains 94.5 fF, wiring 50.1 fF, 177 fF in all at ss_cold.
+     - ``make column-load`` (commit 972d87f); ``col_trunk`` in ``signoff/pending``
