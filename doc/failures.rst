@@ -458,3 +458,20 @@ that drives PRCAL. At reltol 1e-4 with KLU the same deck ran through, 100 us in 
 Fix: the scan runs at reltol 1e-4 with KLU. The quiet gates' moves over the compared frames are
 printed with every run (``quiet_gate_uv``, ``gate_share_pct``), so the solver's share stays
 visible.
+
+35. Range detector moving the fixed leg
+=======================================
+
+Wired into the column, the first range detector put the settling error at ss_cold at 3.07 mV
+(0.15 mV without it) and cut the step between the settling bench's two rows from 283 to
+219 mV. Its comparators watched COL all the time, so every row beyond a threshold switched a
+tail and a gain stage, and their steps coupled into VBN through the gate-drain capacitance of
+the detector's current sources. VBN is the fixed leg's gate, filtered below 10 Hz, so the charge
+stayed and moved the leg's current. A run with the detector's VBN pin fed from a copy of VBN read
+0.068 mV and 283.5 mV, and one with only its COL pin fed from a copy of COL still read 2.99 mV
+(``settle`` at ss_cold, diagnosis decks outside the project).
+
+Fix: the detector samples COL through a minimum CMOS switch onto a 35 fF MIM capacitor while
+the window is open, so its comparators see COL only in the window, where the calibration row is
+selected. In a locked scan they never switch. The settling bench at ss_cold reads 0.17 mV with a
+step of 284 mV, and the low threshold moved to 113 to 136 mV off VCM over five seeds.

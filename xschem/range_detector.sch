@@ -46,7 +46,7 @@ C {lab_pin.sym} -180 -510 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -540 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -540 0 0 {name=MAH W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -570 0 0 {name=l21 sig_type=std_logic lab=dh}
-C {lab_pin.sym} 80 -540 0 0 {name=l22 sig_type=std_logic lab=COL}
+C {lab_pin.sym} 80 -540 0 0 {name=l22 sig_type=std_logic lab=colh}
 C {lab_pin.sym} 120 -510 0 0 {name=l23 sig_type=std_logic lab=th}
 C {lab_pin.sym} 120 -540 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {MAH: 0.42 um2 on COL, so the detector adds about 2 fF to COL; W/L 19 times below MBH} 60 -490 0 0 0.15 0.15 {}
@@ -109,7 +109,7 @@ C {lab_pin.sym} -180 10 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -20 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -20 0 0 {name=MAL W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -50 0 0 {name=l65 sig_type=std_logic lab=dl}
-C {lab_pin.sym} 80 -20 0 0 {name=l66 sig_type=std_logic lab=COL}
+C {lab_pin.sym} 80 -20 0 0 {name=l66 sig_type=std_logic lab=colh}
 C {lab_pin.sym} 120 10 0 0 {name=l67 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 120 -20 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {MAL: 0.5 um2 on COL, W/L 19 times above MBL} 60 30 0 0 0.15 0.15 {}
@@ -339,3 +339,19 @@ C {lab_pin.sym} 120 2030 0 0 {name=l237 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 80 2060 0 0 {name=l238 sig_type=std_logic lab=winb}
 C {lab_pin.sym} 120 2090 0 0 {name=l239 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 120 2060 0 0 {name=l240 sig_type=std_logic lab=VDD}
+T {input sample} 960 -880 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -800 0 0 {name=MSN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -830 0 0 {name=l301 sig_type=std_logic lab=COL}
+C {lab_pin.sym} 980 -800 0 0 {name=l302 sig_type=std_logic lab=WIN}
+C {lab_pin.sym} 1020 -770 0 0 {name=l303 sig_type=std_logic lab=colh}
+C {lab_pin.sym} 1020 -800 0 0 {name=l304 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -800 0 0 {name=MSP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -830 0 0 {name=l305 sig_type=std_logic lab=COL}
+C {lab_pin.sym} 1280 -800 0 0 {name=l306 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 1320 -770 0 0 {name=l307 sig_type=std_logic lab=colh}
+C {lab_pin.sym} 1320 -800 0 0 {name=l308 sig_type=std_logic lab=VDD}
+T {MSN, MSP: minimum switches, so their charge on COL is a few tenths of a femtocoulomb; the comparators see COL only while the window is open} 960 -750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -800 0 0 {name=CS model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -830 0 0 {name=l309 sig_type=std_logic lab=colh}
+C {lab_pin.sym} 1600 -770 0 0 {name=l310 sig_type=std_logic lab=VSS}
+T {CS: about 35 fF holds COL's sample for a frame. Sampled, COL crossing a threshold between windows never switches the comparators, whose tail and gain-stage steps otherwise reach VBN and move the fixed leg} 1560 -750 0 0 0.15 0.15 {}
