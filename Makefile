@@ -8,7 +8,7 @@ CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buf
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_OPTS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl layout flow sim bench crossings trim trim-seeds gain-mismatch recording column-load plots test pytest signoff clean
+.PHONY: all netlists rtl layout flow sim bench crossings trim trim-seeds gain-mismatch recording column-load scan-solver plots test pytest signoff clean
 
 all: netlists rtl layout flow
 
@@ -90,6 +90,15 @@ recording: all
 	    --case tests/cases/recording.json --plot doc/plots/recording.png
 
 # COL's capacitance by part and row 1's gate coupling, on the extraction at one corner
+# the scan at ss_cold at a tenth of its reltol, whose quiet-slot moves less those of the CI
+# run give the solver's share
+SOLVER      := $(BUILD)/scan_solver
+scan-solver: all
+	signoff sim signoff/column.toml model --corner ss_cold --out $(SOLVER)/cells
+	SIGNOFF_VDD=1.7 SIGNOFF_TEMP=0 $(PYTHON) -m ibara_column.scanrun --reltol 1e-5 \
+	    --header $(SOLVER)/cells/spec/model/ss_cold/header.spice \
+	    --netlist $(SOLVER)/cells/spec/model/ss_cold/cells.spice --folder $(SOLVER)/run
+
 LOAD        := $(BUILD)/column_load
 column-load: all
 	signoff sim signoff/column.toml model --corner $(CORNER) --out $(LOAD)

@@ -18,10 +18,11 @@ row, and a native follower drives 2 pF. A SystemVerilog sequencer scans seventee
           R_col to VSS, fixed leg (VBN), servo leg (HOLD) ---------+
                                                                    |
           servo: OTA(COL, VCM) -- switch (window) -- HOLD (C_H 10 pF), guarded in hold
+          range detector: COL sampled in the window, against VCM +-150 mV at its close
           bias_mirror (IREF 5 uA): V1, regulated V0, VBN, DAC, OTA and buffer biases
           pr_bias: VPR from an M0 replica loop, or VSS under calibration, with a release ramp
           row_driver: SEL_k between VDD and V0, and ON_k to each row's select-step cancelling pair
-          sequencer: slots, codes, window, modes, early calibration select
+          sequencer: slots, codes, window, modes, two-part relock, recovery and alarm
 ```
 
 ## Results
@@ -82,10 +83,11 @@ for the plots).
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the scan bench at tt (`signoff sim signoff/column.toml scan --corner tt`): three ngspice runs of `benches/scan.sp` side by side, about 40 minutes. |
+| `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the scan bench at tt (`signoff sim signoff/column.toml scan --corner tt`): one ngspice run of `benches/scan.sp` from reset through both step phases. |
 | `make bench BENCH=gain CORNER=ff_hot` | Runs one bench at one corner. |
 | `make flow` | Takes the sequencer through the kit's stock OpenROAD flow on sky130hd into `build/flow/` (`flow/flow.py build`, two OpenROAD threads, about 4 minutes). `make all` includes it. |
 | `make test` | Builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/` side by side (logs in `build/logs/`), prints the logs and `signoff/pending`. |
+| `make column-load CORNER=ss_cold` | Prints where COL's capacitance comes from in the extracted core, by part, and row 1's coupling to the other gates. |
 | `make trim` | Runs the production trim at tt. `python -m ibara_column.trim --header H --netlist N` runs it on any header and netlist. |
 | `make crossings` | Runs each block's shortest bench at the six crossings of `crossings/crossings.toml` (outside CI). |
 | `make trim-seeds` | Runs the production trim over 50 mismatch seeds at tt and counts the row codes that end at 0 or 31 (outside CI). |
@@ -105,7 +107,7 @@ beside the other benches) set the length, and the scan row needs all three corne
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: column_core, row_driver, trim_dac, pr_bias, bias_mirror, servo, out_buffer, limit_detector |
+| `xschem/` | Leaf cells: column_core, row_driver, trim_dac, pr_bias, bias_mirror, servo, out_buffer, range_detector |
 | `layout/` | `column_core.tcl`, the Magic script that draws the core with the kit's device generators |
 | `crossings/` | `crossings.toml`, the crossings and the 50-seed trim run, outside CI |
 | `spice/` | `column_analog.spice` (every analog block), `column.spice` (with the sequencer), `sequencer.spice` (d_cosim bridge) |
