@@ -8,7 +8,7 @@ CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buf
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_OPTS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl layout flow sim bench crossings trim trim-seeds gain-mismatch recording column-load scan-solver plots test pytest signoff clean
+.PHONY: all netlists rtl layout flow sim bench crossings trim trim-seeds gain-mismatch recording column-load scan-solver scan-walk plots test pytest signoff clean
 
 all: netlists rtl layout flow
 
@@ -98,6 +98,15 @@ scan-solver: all
 	SIGNOFF_VDD=1.7 SIGNOFF_TEMP=0 $(PYTHON) -m ibara_column.scanrun --reltol 1e-5 \
 	    --header $(SOLVER)/cells/spec/model/ss_cold/header.spice \
 	    --netlist $(SOLVER)/cells/spec/model/ss_cold/cells.spice --folder $(SOLVER)/run
+
+# the scan with 64 frames between valid and the first step at every corner, for the walk
+WALK        := $(BUILD)/scan_walk
+scan-walk: all
+	signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(WALK)/cells
+	for point in tt:1.8:25 ss_cold:1.7:0 ff_hot:1.9:60; do IFS=: read corner vdd temp <<< "$$point"; \
+	    SIGNOFF_VDD=$$vdd SIGNOFF_TEMP=$$temp $(PYTHON) -m ibara_column.scanrun --walk-frames 64 \
+	    --header $(WALK)/cells/spec/model/$$corner/header.spice \
+	    --netlist $(WALK)/cells/spec/model/$$corner/cells.spice --folder $(WALK)/$$corner & done; wait
 
 LOAD        := $(BUILD)/column_load
 column-load: all
