@@ -91,11 +91,11 @@ recording: all
 
 # COL's capacitance by part and row 1's gate coupling, on the extraction at one corner
 # the scan at ss_cold at a tenth of its reltol, whose quiet-slot moves less those of the CI
-# run give the solver's share
+# run give the solver's share; KLU stops there with a time step too small at a bridge edge
 SOLVER      := $(BUILD)/scan_solver
 scan-solver: all
 	signoff sim signoff/column.toml model --corner ss_cold --out $(SOLVER)/cells
-	SIGNOFF_VDD=1.7 SIGNOFF_TEMP=0 $(PYTHON) -m ibara_column.scanrun --reltol 1e-5 \
+	SIGNOFF_VDD=1.7 SIGNOFF_TEMP=0 $(PYTHON) -m ibara_column.scanrun --reltol 1e-5 --sparse \
 	    --header $(SOLVER)/cells/spec/model/ss_cold/header.spice \
 	    --netlist $(SOLVER)/cells/spec/model/ss_cold/cells.spice --folder $(SOLVER)/run
 

@@ -246,6 +246,7 @@ def main(argv=None):
     parser.add_argument("--walk-frames", type=int, default=WALK_FRAMES, help="frames between valid and the first step")
     parser.add_argument("--after-frames", type=int, default=AFTER_FRAMES, help="frames from a step to its comparison")
     parser.add_argument("--reltol", type=float, default=None, help="the solver's reltol in place of the deck's")
+    parser.add_argument("--sparse", action="store_true", help="ngspice's own sparse solver in place of KLU")
     ngspice.add_run_arguments(parser, "build/scan")
     args = ngspice.parse_run_arguments(parser, argv)
     vdd, temp = ngspice.conditions()
@@ -261,6 +262,10 @@ def main(argv=None):
                 text, count = re.subn(r"(?m)reltol=\S+", f"reltol={args.reltol:g}", text)
                 if count != 1:
                     raise SimulationError("the scan deck has no single reltol to replace")
+            if args.sparse:
+                text, count = re.subn(r"(?m)^(\.option .*reltol=\S+) klu$", r"\1", text)
+                if count != 1:
+                    raise SimulationError("the scan deck has no KLU option to remove")
             run_side_by_side({"scan": text}, folder)
         figures, changes = read_run(place, vdd, args.walk_frames, args.after_frames,
                                     keep_waves=args.keep_waves or args.read_only)
