@@ -87,11 +87,11 @@ cload OUT 0 2p
 
 * ---- solver ----------------------------------------------------------------------------
 * The gates float on TOhm for hundreds of microseconds, so whatever charge the solver leaves
-* unbalanced at each converged time point stays on them. Over the 25 compared frames the
-* gates moved by 6 to 12 uV at reltol 3e-4, 2.5 to 3.3 uV at 1e-4 and 1.2 to 1.8 uV at 3e-5
-* (run without a step, tt), which at about 175 V/V reads as 0.2 to 2 mV at OUT, the size of
-* the 1% limit (doc/failures.rst, notes 25 and 26). The charge and current tolerances keep the
-* femtoampere leakage of the gates resolved.
+* unbalanced at each converged time point stays on them; the bench prints the quiet gates'
+* moves over the compared frames. KLU stopped with a time step too small at a bridge edge at
+* reltol 3e-5 (doc/failures.rst, note 34), so the deck runs at 1e-4, and the same run at 1e-5 on
+* the sparse solver (make scan-solver) gives the solver's share. The charge and current
+* tolerances keep the femtoampere leakage of the gates resolved.
 .option abstol=1e-15 chgtol=1e-17 reltol=1e-4 klu
 
 .control

@@ -39,7 +39,6 @@ SLACK_FRAMES = 2
 VECTORS = 7 + measure.SLOTS
 INIT = ("set xtrtol=7",)
 CELL = "column_core"
-NICE = 10
 
 
 def schedule(walk_frames=WALK_FRAMES, after_frames=AFTER_FRAMES):
@@ -117,10 +116,8 @@ def run_side_by_side(decks, folder, init=INIT):
         environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(place))
         log = open(place / "scan.log", "w")
         try:
-            # at a lower priority, so that the sign-off's shorter benches keep their cores
             started[name] = (subprocess.Popen(["ngspice", "-b", "scan.sp"], cwd=place, stdout=log,
-                                              stderr=subprocess.STDOUT, env=environment,
-                                              preexec_fn=lambda: os.nice(NICE)), log, place)
+                                              stderr=subprocess.STDOUT, env=environment), log, place)
         except FileNotFoundError as error:
             raise SimulationError("ngspice is not installed") from error
     failed = []
