@@ -473,13 +473,15 @@ ff_hot read between 41.57 and 42.47 dB (``make gain-mismatch``, commit ebf8aa0).
 7.1 Scan
 --------
 
-The scan bench runs the whole column with its sequencer three times from one reset state (no
-step, even rows stepped, odd rows stepped) on the extracted core with its parallel fingers merged
-(108 devices in place of 742; over the first 124 us of the scan at tt the two netlists read every
-slot within 0.032 mV), at a solver tolerance tight enough that the floating gates are not moved
-by the solver. Each slot is compared 24 frames after the step. The quiet slots' move is near the
-1% limit and is made of the previous slot's settling residual, the drawn gate-to-gate coupling
-and the servo still settling after the relock (section 13).
+The scan bench runs the whole column with its sequencer once at each corner, from the reset
+state through a 25 us pass, the release and both parts of the relock, on the extracted core with
+its parallel fingers merged (108 devices in place of 742). Eight frames after ``valid`` the even
+rows' electrodes step by +-1 mV, and 14 frames later the odd rows'. Each phase is compared in the
+last whole frame before its step and the first one 12 frames after it, which is more than
+4/alpha at the continuous window's correction of 0.31 to 0.35. The bench also prints the column's
+walk between ``valid`` and the first step, and the quiet rows' gate moves over the compared
+frames (``quiet_gate_uv``), which hold the solver's and the drawn coupling's share. The run
+takes 26 to 29 CPU-minutes at reltol 1e-4 with KLU.
 
 7.2 Curves
 ----------
@@ -499,7 +501,7 @@ The plots below are drawn by ``doc/plots/make_plots.py`` from the waveforms of s
 
 .. figure:: plots/scan_tt.png
 
-   Figure 3. OUT at each slot's read while scanning at tt, even rows stepped at 125 us (scan
+   Figure 3. OUT at each slot's read while scanning at tt, even and then odd rows stepped (scan
    bench's even run, CI run of commit daf47d1, merged extracted core; the CI run of commit
    d4ecb35 read the same worst move, 0.997%).
 

@@ -6,10 +6,14 @@
 # spec folder of a "signoff sim --out" run); PLOT is response, noise or scan (all by default).
 # A missing waveform file stops the script with an error.
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from ibara_column.scanrun import schedule  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -44,18 +48,20 @@ def noise(run):
 
 
 def scan(run):
-    # every slot's read 340 ns after its select, from the scan bench's run with the even rows stepped
-    table = np.loadtxt(run / "scan/tt/even/slot_reads.txt")
+    # every slot's read 340 ns after its select, from the scan bench's one run
+    even, odd, _, _ = schedule()
+    table = np.loadtxt(run / "scan/tt/scan/slot_reads.txt")
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for slot, label in ((0, "calibration row"), (1, "row 1 (no step)"), (2, "row 2 (+1 mV)"),
-                        (16, "row 16 (-1 mV)")):
+    for slot, label in ((0, "calibration row"), (1, "row 1 (+1 mV, odd)"), (2, "row 2 (+1 mV, even)"),
+                        (16, "row 16 (-1 mV, even)")):
         chosen = table[:, 1] == slot
         axis.plot(table[chosen, 0] * 1e6, table[chosen, 2], marker=".", markersize=3, linewidth=0.6,
                   label=label)
-    axis.axvline(125, color="grey", linestyle="--", linewidth=0.8)
+    for moment in (even, odd):
+        axis.axvline(moment * 1e6, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("OUT at the read (V)")
-    axis.set_title("Scan, even rows stepped at 125 us, tt (extracted core)")
+    axis.set_title("Scan, even and then odd rows stepped, tt (extracted core)")
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(HERE / "scan_tt.png")
