@@ -502,8 +502,7 @@ The plots below are drawn by ``doc/plots/make_plots.py`` from the waveforms of s
 .. figure:: plots/scan_tt.png
 
    Figure 3. OUT at each slot's read while scanning at tt, even and then odd rows stepped (scan
-   bench's even run, CI run of commit daf47d1, merged extracted core; the CI run of commit
-   d4ecb35 read the same worst move, 0.997%).
+   bench, ``signoff sim`` of commit b7ebd06 drawn with ``make plots``, merged extracted core).
 
 
 8. Model
