@@ -1029,39 +1029,17 @@ is skipped.
 
    * - Item
      - State and reason
-   * - scan
-     - Three attempts recorded (``doc/failures.rst``, notes 24 to 26). rows_ok reads 16 at tt
-       (worst quiet-slot move 0.997%) and 0 at ss_cold and ff_hot (2.83% and 2.81%), CI runs of
-       commits daf47d1 and d4ecb35. Less the run without a step the moves are 0.97 to 1.02%; the rest is the
-       servo still settling after the bench's short relock (3.2 to 3.5 mV over the 25 frames at
-       ss_cold and ff_hot). The parts left (the previous slot's settling residual, about 0.4% of
-       a falling step; the drawn gate-to-gate coupling, 0.1%, row 1 0.34%; the relock) each need a
-       design change.
    * - supply_step
-     - The sequencer's automatic pass, retry limit and ``alarm`` are built and checked in the
-       logic bench, and the limit detector cell in its block bench. A trial with the detector
-       wired in (section 12) found that a 30 mV step does not trip it: the servo is slew-limited
-       to about a microvolt a frame at HOLD once COL leaves the OTA's linear range, while a 5 mV
-       step already puts COL 0.65 V high for about 1.6 ms, because the row has no supply
-       rejection. Catching the step in time needs either a detector on COL's own level, which
-       would also start a pass on a 5 mV step, against the requirement that it must not, or
-       supply rejection at M1's source. The wiring and the own row are not in this release.
-   * - gain bench's gmin
-     - The gain bench runs at ngspice's default gmin (1e-12 S across every junction) beside R0
-       of 0.9 to 3.8 TOhm. A trial at 1e-15 S, with the detector wired in, read 43.75, 44.97
-       and 42.19 dB at tt, ss_cold and ff_hot (0.03 dB above the CI figures); it is not in this
-       release.
-   * - column time constant
-     - The model reads tau_col at 55.7 ns at tt and 60.1 ns at ss_cold (commit bac0e76), over
-       the plan's 40 ns at tt and 56 ns at ss_cold. The settling row is met (0.97 mV at
-       ss_cold), so no row misses by it.
-   * - stop_row
-     - ``stop_row`` enters the sequencer without a synchroniser (``cal`` and ``stop`` have
-       one), so it must be held still from before a stop request until the stop ends. The flow
-       times it as a synchronous input.
-
-CI takes longer than the specification's aim of 30 minutes on 8 cores: the landing CI run of
-commit 9c49c04 took 71 minutes, and the clean-clone run of commit d4ecb35 107 minutes with other
-simulations beside it. Each of the nine scan runs (300 us of the whole column with its
-sequencer at a tolerance tight enough for the floating gates) takes 38 to 40 minutes alone and
-about 65 minutes beside the other benches, and the row needs all three corners.
+     - The range detector is built, judged at every corner under mismatch and wired into the
+       column, and the sequencer's recovery (relock after two closes out of range, a pass at the
+       coarse part's sixteenth close, ``alarm`` after three failed relocks) is checked in the
+       logic bench. The own row ``supply_step`` (VDD stepped by 5 mV and 30 mV both ways during a
+       locked scan at ss_cold) and its make target through the 3.0 ms pass are not built yet.
+   * - COL trunk
+     - The wiring on COL reads 50.1 fF at ss_cold against the trunk's 50 fF, 32.5 fF of it at
+       the cascodes' own drain strips and risers and 17.6 fF on the trunk itself (``make
+       column-load``, commit 972d87f). C_col in all is 177 fF against 0.19 pF, and tau_col
+       42.2 ns at ss_cold against 45 ns.
+   * - row 16's share through the servo
+     - Not measured by a bench of its own with the continuous window from 244 ns; the scan's
+       quiet slots carry it.

@@ -27,47 +27,56 @@ row, and a native follower drives 2 pF. A SystemVerilog sequencer scans seventee
 
 ## Results
 
-The figures below come from the CI run of commit d4ecb35 (clean clone, empty HOME,
-`CI=true bash .ci/run`, 2026-12-24, exit 0): column_core SIGNOFF PASS, and column SIGNOFF OPEN
-with the scan row alone open and its three planted faults caught. column_core is simulated from
-its Magic extraction and the other blocks from their schematics, with junction areas on every
-device; the scan uses the same extraction with its parallel fingers merged. The model rows come
-from the model bench's block simulations and are marked so. Mismatch rows use signoff's fixed
-seeds. The datasheet (`doc/datasheet.rst`, section 7) gives the same rows with the figure that
-the sign-off command judges.
+The figures below come from the clean-clone CI run of commit 2525bbd (empty HOME,
+`CI=true bash .ci/run`, 2026-12-24, exit 0): column SIGNOFF PASS and column_core SIGNOFF PASS,
+with every planted fault caught. column_core is simulated from its Magic extraction and the other
+blocks from their schematics, with junction areas on every device; the scan uses the same
+extraction with its parallel fingers merged. The model rows come from the model bench's block
+simulations and are marked so. Mismatch rows use signoff's fixed seeds. The datasheet
+(`doc/datasheet.rst`, section 7) gives the same rows with the figure that the sign-off command
+judges.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| gain at 1 kHz, stop mode, lower of two gate states (dB) | >= 40 | 43.72 | 44.94 | 42.16 | met, extracted core |
-| input noise 10 Hz to 10 kHz, `.noise` estimate (uVrms) | <= 10 (stretch 6) | 4.69 | 4.40 | 5.02 | met, stretch met, extracted core |
+| gain at 1 kHz, stop mode, lower of two gate states (dB) | >= 40 | 43.70 | 44.94 | 42.10 | met, extracted core |
+| input noise 10 Hz to 10 kHz, `.noise` estimate (uVrms) | <= 10 (stretch 6) | 4.76 | 4.44 | 5.16 | met, stretch met, extracted core |
 | low-frequency corner (Hz) | <= 2 | 0.0071 | 0.0031 | 0.0166 | met, extracted core |
-| settling 340 ns after a select, 258 to 282 mV step (mV) | <= 2 | 0.83 | 0.97 | 0.56 | met, extracted core |
-| column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 31.0 worst | | | met, extracted core |
-| row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.219 worst | | | met, extracted core |
-| power while scanning (uW) | <= 260 | 210.8 (analog 177.7, sequencer 33.1) | | | met, extracted core and the routed sequencer; sequencer within its 40 uW share with its registers clock-gated (datasheet, section 11) |
-| scan: rows passing, compared 24 frames after each step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.997) | 0 (2.83) | 0 (2.81) | pending, three attempts; extracted core with its fingers merged |
+| settling 340 ns after a select, 260 to 284 mV step (mV) | <= 2 | 0.15 | 0.17 | 0.12 | met, extracted core |
+| column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 46.3 worst | | | met, extracted core |
+| row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.206 worst | | | met, extracted core |
+| power while scanning (uW) | <= 260 | 213.1 (analog 177.6, sequencer 35.6) | | | met, extracted core and the routed sequencer |
+| scan: rows passing, each phase compared 12 frames after its step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.42) | 16 (0.38) | 16 (0.30) | met, extracted core with its fingers merged |
+| scan: the column's walk over the 9 frames after `valid` (mV at OUT) | | 0.118 | 0.099 | 0.082 | printed, same runs |
 | modes: checks passed | 6 | 6 | | | met, extracted core |
-| servo phase margin (deg) | >= 60 | 68.5 | 65.1 | 71.6 | met, extracted core |
-| start-up lock (us) | <= 100 | 34.1 | 43.2 | 35.4 | met, extracted core |
+| servo phase margin (deg) | >= 60 | 72.5 | 69.1 | 75.1 | met, extracted core |
+| start-up lock (us) | <= 100 | 34.1 | 43.2 | 35.6 | met, extracted core |
 | data row ready after the 3.0 ms pass (us) | <= 4000 | 3050.5 | 3050.5 | 3050.5 | met, extracted core |
-| own row `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met, extracted core |
-| own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.31 worst, 41.71 worst | met, extracted core |
-| core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.65 | 45.84 | 43.20 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
-| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | | slow 0, 0.298, 0.527 | fast 0, 3.263, 0.133 | met, routed netlist (datasheet, section 11) |
-| model gain error against gain.sp (dB) | <= 0.5 | 0.097 | 0.110 | 0.087 | met, model from block simulations |
-| own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.7 | met, model from block simulations |
-| crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 53.2 | 49.5 | 59.8 | met, extracted core |
-| logic bench: failures, compared cycles, outputs unknown after reset | 0, >= 10000, 0 | 0, 57528, 0 | | | met, RTL in Icarus |
-| limit detector alone: thresholds as the servo leg's current, of the fixed leg (design 1.2 and 0.15); supply current (uA) | budget < 1 uA | 1.157, 0.161; 0.60 | 1.121, 0.151; 0.52 | 1.205, 0.168; 0.72 | block bench, schematic, `signoff sim` of commit bac0e76 (block benches run outside CI); not wired into the column, `supply_step` open (datasheet, section 12) |
+| own rows `pseudo_r_cal`, `pseudo_r_row8` (TOhm) | 0.3 to 10 | 1.90 | 3.80 | 0.91 | met, extracted core |
+| own rows `long_stop_col` (mV) and `long_stop_gain` (dB), 3 seeds | <= 20, >= 40 | | | 3.92 worst, 41.93 worst | met, extracted core |
+| own rows `range_hi`, `range_lo`: range detector's thresholds off VCM, 5 seeds (mV) | 100 to 250 | 151 to 163, 119 to 142 | 151 to 163, 113 to 136 | 154 to 167, 131 to 153 | met, schematic |
+| own row `range_idd`: range detector's supply current (uA) | <= 1 | 0.46 | 0.40 | 0.61 | met, schematic |
+| own rows `servo_alpha` (continuous window's correction a frame) and `servo_slew` (HOLD in a coarse window, mV) | 0.125 to 0.5, >= 5 | 0.348, 7.41 | 0.315, 5.98 | 0.332, 8.82 | met, schematic |
+| own row `prbias_stability`: pseudo-resistor bias loop's phase margin (deg) | >= 60 | 77.8 | 78.0 | 78.1 | met, schematic |
+| column time constant, model bench (ns) | <= 45 at ss_cold | 39.0 | 42.2 | 34.9 | met, extracted core |
+| core_gain, drawn core alone, electrode to COL (dB) | >= 40 | 44.62 | 45.82 | 43.14 | met, extracted (`column_core.toml`, SIGNOFF PASS) |
+| sequencer flow: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, >= 0, >= 0 | 0, 0.351, 0.106 | | | met, routed netlist |
+| model gain error against gain.sp (dB) | <= 0.5 | 0.067 | 0.084 | 0.054 | met, model from block simulations |
+| own row `trim_step`, model (mV) | 16 to 20 | 18.8 | 19.5 | 17.6 | met, model from block simulations |
+| crosstalk, adjacent-row isolation (dB) | >= 40 (stretch) | 67.4 | 65.2 | 76.8 | met, extracted core |
+| logic bench: failures, compared cycles, outputs unknown after reset | 0, >= 10000, 0 | 0, 64122, 0 | | | met, RTL in Icarus |
 
-Before trim the rows' offsets from the calibration row were 68 to 97 mV sigma over the five seeds,
-and after trim 3.2 to 6.1 mV (the trim bench's own `spread_before_mv` and `spread_after_mv`).
-The drawn core passes DRC in KLayout's and Magic's rules and LVS, and is 214,000 um2.
+The drawn core passes DRC in KLayout's and Magic's rules and LVS, and is 237,600 um2. Its
+column capacitance is 177 fF at ss_cold (94.5 fF in the cascode drains, 50.1 fF in wiring,
+`make column-load`, commit 972d87f), and row 1's gate couples 0.005% of its capacitance to each
+neighbour.
 
 Runs outside CI, each recorded with its commit: `make trim-seeds` (commit 0dcfeda) left no row
 code at 0 or 31 in 50 seeds, with the spread after trim 3.2 to 7.6 mV sigma; `make gain-mismatch`
 (commit ebf8aa0) read every row of five seeds at ff_hot between 41.57 and 42.47 dB; `make
-crossings` (commit 0dcfeda) met every budget at the six crossings (datasheet, section 9).
+crossings` (commit 0dcfeda) met every budget at the six crossings (datasheet, section 9). These
+three were not repeated on the present core and sequencer. `make scan-walk` (64 frames after
+`valid`) and `make scan-solver` (the scan at ss_cold at reltol 1e-5) were started on commit
+b7ebd06 and had not ended when these figures were written.
 
 ## Tools
 
@@ -95,13 +104,15 @@ for the plots).
 | `make recording` | Runs the model bench at tt and scans the synthetic recording of `tests/cases/recording.json` through all sixteen rows, drawing `doc/plots/recording.png`. |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
-`.ci/run` installs what the tests use and calls `make test`. The clean-clone run of commit
-d4ecb35 (empty HOME, `CI=true bash .ci/run`, 2026-12-24) ended with exit 0 in 107 minutes on
-this 8-core machine, with two other whole-column simulations running beside it for most of that
-time; the landing CI run of commit 9c49c04 took 71 min 22 s. Both are far over the 30 minutes
-aimed at: the nine scan runs (each 38 to 40 minutes alone at reltol 3e-5, 64 to 71 minutes
-beside the other benches) set the length, and the scan row needs all three corners. On a
-2-core machine it will take far longer.
+`.ci/run` installs what the tests use and calls `make test`, which ends by printing the
+ngspice CPU time of every sign-off run by bench. The clean-clone run of commit 2525bbd (empty
+HOME, `CI=true bash .ci/run`, 2026-12-24) ended with exit 0 in 44 min 45 s on this 8-core machine,
+with four lower-priority whole-column runs beside it, and used 235.9 CPU-minutes of ngspice
+(257 CPU-minutes in all). Both are over the budget of 30 minutes on 8 cores and 200 CPU-minutes
+of simulation. The runs that set them are the three scan runs (102 CPU-minutes, about 34 each,
+and the longest wall time), the production trim at four supply and temperature points over five
+seeds (55), modes (28), the range detector's 18 runs (10), long stop (8) and gain spread (7).
+On a 2-core machine the run would take about two hours, at CI's limit.
 
 ## Files
 
