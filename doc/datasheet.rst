@@ -310,9 +310,10 @@ its Magic extraction and the other blocks from their schematics, with junction a
 device; "merged" is the same extraction with its parallel fingers merged into one device each
 (section 7.1); "model" is the Python model of section 8 with its parameters from block
 simulations at the corner. Mismatch rows use the sign-off command's fixed seeds. Every figure
-in the table comes from the CI run of commit d4ecb35 (clean clone, empty HOME,
-``CI=true bash .ci/run``, 2026-12-24, exit 0; column SIGNOFF OPEN with the scan row alone open,
-column_core SIGNOFF PASS, the three planted faults of ``column.toml`` and the layout fault caught).
+in the table comes from the CI run of commit 2525bbd (clean clone, empty HOME,
+``CI=true bash .ci/run``, 2026-12-24, exit 0; column and column_core SIGNOFF PASS, the three
+planted faults of ``column.toml`` and the layout fault caught). The own rows of the range
+detector, the servo's correction and slew and the pseudo-resistor bias loop are in section 12.
 
 .. list-table::
    :header-rows: 1
@@ -326,144 +327,144 @@ column_core SIGNOFF PASS, the three planted faults of ``column.toml`` and the la
      - Run
    * - gain (``gain.gain_db``), IN to OUT at 1 kHz, stop mode, lower of two gate states
      - at least 40 dB
-     - 43.72
+     - 43.70
      - 44.94
-     - 42.16
+     - 42.10
      - extracted
-     - CI d4ecb35
+     - CI 2525bbd
    * - noise (``noise.vn_uvrms``), input-referred, 10 Hz to 10 kHz, ``.noise``
      - at most 10 uVrms (stretch 6)
-     - 4.69
-     - 4.40
-     - 5.02
+     - 4.76
+     - 4.44
+     - 5.16
      - extracted
-     - CI d4ecb35
+     - CI 2525bbd
    * - low_corner (``lowcorner.fl_hz``)
      - at most 2 Hz
      - 0.0071
      - 0.0031
      - 0.0166
      - extracted
-     - CI d4ecb35
-   * - settling (``settle.err_mv``), 340 ns after a select, 258 to 282 mV step
+     - CI 2525bbd
+   * - settling (``settle.err_mv``), 340 ns after a select, 260 to 284 mV step
      - at most 2 mV
-     - 0.83
-     - 0.97
-     - 0.56
+     - 0.15
+     - 0.17
+     - 0.12
      - extracted
-     - CI d4ecb35
+     - CI 2525bbd
    * - dc_after_trim (``trim.dev_mv``), trimmed at tt, run at 0 and 60 C, 1.7 and 1.9 V, 5 seeds
      - at most 60 mV
-     - 31.0 (worst)
+     - 46.3 (worst)
      -
      -
      - extracted, mismatch
-     - CI d4ecb35
+     - CI 2525bbd
    * - gain_sigma (``gainspread.sigma_db``), 10 seeds
      - at most 0.5 dB
-     - 0.219 (worst)
+     - 0.206 (worst)
      -
      -
      - extracted, mismatch
-     - CI d4ecb35
+     - CI 2525bbd
    * - power (``power.p_uw``), scanning, OUT into 2 pF, IREF at VDD
      - at most 260 uW
-     - 210.8 (analog 177.7, sequencer 33.1)
+     - 213.1 (analog 177.6, sequencer 35.6)
      -
      -
      - extracted; sequencer from its routed netlist
-     - CI d4ecb35
+     - CI 2525bbd
    * - crosstalk_stretch (``crosstalk.isolation_db``), previous row's settling residual
      - at least 40 dB (stretch)
-     - 53.2
-     - 49.5
-     - 59.8
+     - 67.4
+     - 65.2
+     - 76.8
      - extracted
-     - CI d4ecb35
-   * - scan (``scan.rows_ok``), 24 frames after +-1 mV steps on even or odd rows
+     - CI 2525bbd
+   * - scan (``scan.rows_ok``), each phase 12 frames after +-1 mV steps on the even and then the odd rows
      - 16 rows
-     - 16 (worst move 0.997%)
-     - 0 (2.83%)
-     - 0 (2.81%)
+     - 16 (worst move 0.42%)
+     - 16 (0.38%)
+     - 16 (0.30%)
      - merged
-     - CI d4ecb35; open, section 13
+     - CI 2525bbd
    * - modes (``modes.passed``)
      - 6
      - 6
      -
      -
      - extracted
-     - CI d4ecb35
+     - CI 2525bbd
    * - servo_stability (``servo_loop.pm_deg``), window open
      - at least 60 deg
-     - 68.5
-     - 65.1
-     - 71.6
+     - 72.5
+     - 69.1
+     - 75.1
      - extracted
-     - CI d4ecb35
+     - CI 2525bbd
    * - startup (``startup.lock_us``), supply ramp under reset
      - at most 100 us
      - 34.1
      - 43.2
-     - 35.4
+     - 35.6
      - extracted
-     - CI d4ecb35
+     - CI 2525bbd
    * - startup_ready (``startup.ready_us``), through the 3.0 ms pass
      - at most 4000 us
      - 3050.5
      - 3050.5
      - 3050.5
      - extracted
-     - CI d4ecb35
+     - CI 2525bbd
    * - model_gain (``model.gain_err_db``), model against gain.sp
      - at most 0.5 dB
-     - 0.097
-     - 0.110
-     - 0.087
+     - 0.067
+     - 0.084
+     - 0.054
      - model and extracted
-     - CI d4ecb35
+     - CI 2525bbd
    * - logic_failures, logic_cycles, logic_reset (``logic.*``)
      - 0, at least 10,000, 0
-     - 0, 57,528, 0
+     - 0, 64122, 0
      -
      -
      - RTL in Icarus
-     - CI d4ecb35
+     - CI 2525bbd
    * - flow_drc, flow_setup, flow_hold (``flow.*``), slow and fast with a 5% derate
      - 0, at least 0 ns, at least 0 ns
-     - 0, 0.298, 0.133
+     - 0, 0.351, 0.106
      -
      -
      - routed sequencer
-     - CI d4ecb35
+     - CI 2525bbd
    * - own row pseudo_r_cal, pseudo_r_row8 (``pseudo_r.*``), stop mode, gmin 1e-15 S
      - 0.3 to 10 TOhm
      - 1.90
      - 3.80
      - 0.91
      - extracted
-     - CI d4ecb35
+     - CI 2525bbd
    * - own rows long_stop_col, long_stop_gain (``long_stop.*``), 100 ms stop, 3 seeds
      - at most 20 mV, at least 40 dB
      -
      -
-     - 3.31, 41.71 (worst)
+     - 3.92 mV, 41.93 dB (worst)
      - extracted, mismatch
-     - CI d4ecb35
+     - CI 2525bbd
    * - own row trim_step (``model.trim_step_mv``), DAC step at COL
      - 16 to 20 mV
      - 18.8
      - 19.5
-     - 17.7
+     - 17.6
      - model from block simulations
-     - CI d4ecb35
+     - CI 2525bbd
    * - core_gain (``core_gain.gain_db``, ``signoff/column_core.toml``), core alone, electrode to COL
      - at least 40 dB
-     - 44.65
-     - 45.84
-     - 43.20
+     - 44.62
+     - 45.82
+     - 43.14
      - extracted
-     - CI d4ecb35
+     - CI 2525bbd
 
 The rows' offsets before trim were 68 to 97 mV sigma over the five seeds, and 3.2 to 6.1 mV after
 it. Two longer runs outside CI are make targets whose results are recorded here: over 50 seeds
@@ -808,13 +809,16 @@ two rows' gate stubs and is caught by LVS.
 
 The sequencer's logic is checked by a self-checking cocotb bench on Icarus (``benches/logic``,
 the ``logic`` bench): every output at every clk edge against an independent Python reference,
-around a Python model of the column whose HOLD drives the limit detector's inputs. It runs
-through reset, a short pass written through the register port, register writes, cal requests,
-stops on several rows, a stop held through reset release, supply steps of 5 mV (no pass) and
-+-30 mV (trip and relock), passes cut short, three failed passes and ``alarm``, and cal clearing
-it. It compared 57,528 cycles with no failure, and no output was unknown after reset (commit
-f19f711). The planted fault ``detector_armed_in_relock`` (the detector armed in relock too, which
-makes the passes loop) gives 12,987 failures.
+around a Python model of the column whose COL level the servo walks and whose range detector
+feeds the sequencer's inputs. It runs through reset, a short pass written through the register
+port, register writes, cal requests, stops on several rows with ``stop_row`` moved near slot
+edges, a stop held through reset release, a dip shorter than a frame, steps of 5, 10, +30 and
+-30 mV, a fault beyond the servo's reach with two failed passes and a relock that clears the
+count, three failed passes and ``alarm``, ``alarm`` through a stop, and cal and reset clearing it.
+It compared 64,122 cycles with no failure, and no output was unknown after reset (CI run of
+commit 2525bbd). The planted fault ``give_up_in_range`` (the coarse part giving up at its
+sixteenth close with COL in range) gives 39,353 failures (commit abf0e8f). The Icarus testbench
+(``tests/sequencer_tb.sv``) catches each of its 17 planted RTL slips.
 
 The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd
 (``make flow``, which runs ``flow/flow.py build`` with ``flow/config.mk`` and
@@ -846,7 +850,7 @@ registers are listed below.
      - pass counter
      - in a calibration pass and on the edge that enters one
    * - detector_gate
-     - limit detector and automatic-pass counter, alarm
+     - range detector's judgement, relock and automatic-pass counters, alarm
      - on the strobe, the judgement and a cal request, and outside continuous scan on slot edges
 
 The phase, the synchronisers, sample, the servo window and the early select stay on the free
@@ -937,6 +941,11 @@ The sequencer is within its 40 uW share, and the macro draws 210.8 uW with the a
 177.7 uW. Most of what is left is on the free clock. Its tree takes 11.0 uW, of which 4.1 uW
 are five delay buffers and two loads that delay the twelve free registers to match the deeper
 trees behind the gates, and those registers take 5.9 uW (``doc/failures.rst``, note 27).
+
+The sequencer with the two-part relock and the range detector's inputs, as signed off in the CI
+run of commit 2525bbd, reads 0 routing violations, a worst setup slack of 0.351 ns and a worst
+hold slack of 0.106 ns, and draws 35.6 uW, so the macro draws 213.1 uW with the analog blocks'
+177.6 uW.
 
 
 12. Range detector
@@ -1043,3 +1052,57 @@ is skipped.
    * - row 16's share through the servo
      - Not measured by a bench of its own with the continuous window from 244 ns; the scan's
        quiet slots carry it.
+
+
+14. Verification time
+=====================
+
+The clean-clone CI run of commit 2525bbd (empty HOME, ``CI=true bash .ci/run``, 2026-12-24, exit 0)
+took 44 min 45 s on an 8-core machine, with four lower-priority whole-column runs beside it, and
+257 CPU-minutes in all. ``make test`` ends by printing the ngspice CPU time of every sign-off run
+by bench (``ibara_column/cputime.py``), which the table below copies. Both figures are over the
+budget of 30 minutes on 8 cores and 200 CPU-minutes of simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ngspice CPU time (min)
+   * - scan, three corners
+     - 102.1
+   * - trim, four supply and temperature points, five seeds
+     - 54.9
+   * - modes
+     - 28.1
+   * - range_detector, three corners, five seeds
+     - 10.0
+   * - long_stop, three seeds
+     - 7.8
+   * - core_gain (``column_core.toml``)
+     - 7.1
+   * - gainspread, ten seeds
+     - 6.7
+   * - power
+     - 4.1
+   * - crosstalk
+     - 4.1
+   * - settle
+     - 3.2
+   * - startup
+     - 2.1
+   * - gain
+     - 1.7
+   * - model
+     - 1.6
+   * - servo_frame
+     - 1.2
+   * - planted fault double_lsb
+     - 1.2
+   * - every other bench
+     - under 0.1 each
+   * - total
+     - 235.9
+
+The scan runs set the wall time: each is one run of about 430 us of the whole column at reltol
+1e-4 with KLU, 30 to 34 CPU-minutes under the CI's load (26 to 29 with fewer runs beside it).
+
