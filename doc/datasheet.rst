@@ -1098,10 +1098,14 @@ budget of 30 minutes on 8 cores and 200 CPU-minutes of simulation.
      - 1.2
    * - planted fault double_lsb
      - 1.2
-   * - every other bench
-     - under 0.1 each
-   * - total
+   * - prbias_loop
+     - 0.1
+   * - total of the benches above
      - 235.9
+
+The logs of noise, lowcorner, pseudo_r and servo_loop, of the planted faults short_legs and
+give_up_in_range, and of the logic and flow benches carry no ngspice total, so they are not in
+the table. Each of these ran for a few CPU-minutes at most (the flow about 4 wall minutes).
 
 The scan runs set the wall time: each is one run of about 430 us of the whole column at reltol
 1e-4 with KLU, 30 to 34 CPU-minutes under the CI's load (26 to 29 with fewer runs beside it).

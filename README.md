@@ -107,8 +107,8 @@ for the plots).
 `.ci/run` installs what the tests use and calls `make test`, which ends by printing the
 ngspice CPU time of every sign-off run by bench. The clean-clone run of commit 2525bbd (empty
 HOME, `CI=true bash .ci/run`, 2026-12-24) ended with exit 0 in 44 min 45 s on this 8-core machine,
-with four lower-priority whole-column runs beside it, and used 235.9 CPU-minutes of ngspice
-(257 CPU-minutes in all). Both are over the budget of 30 minutes on 8 cores and 200 CPU-minutes
+with four lower-priority whole-column runs beside it, and used 235.9 CPU-minutes of ngspice in the runs whose logs carry a total (257 CPU-minutes in
+all). Both are over the budget of 30 minutes on 8 cores and 200 CPU-minutes
 of simulation. The runs that set them are the three scan runs (102 CPU-minutes, about 34 each,
 and the longest wall time), the production trim at four supply and temperature points over five
 seeds (55), modes (28), the range detector's 18 runs (10), long stop (8) and gain spread (7).
