@@ -1105,7 +1105,8 @@ budget of 30 minutes on 8 cores and 200 CPU-minutes of simulation.
 
 The logs of noise, lowcorner, pseudo_r and servo_loop, of the planted faults short_legs and
 give_up_in_range, and of the logic and flow benches carry no ngspice total, so they are not in
-the table. Each of these ran for a few CPU-minutes at most (the flow about 4 wall minutes).
+the table, and their CPU time was not measured. The stock flow's build before the sign-off took
+217 s.
 
 The scan runs set the wall time: each is one run of about 430 us of the whole column at reltol
 1e-4 with KLU, 30 to 34 CPU-minutes under the CI's load (26 to 29 with fewer runs beside it).
