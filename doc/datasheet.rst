@@ -1049,6 +1049,11 @@ is skipped.
        the cascodes' own drain strips and risers and 17.6 fF on the trunk itself (``make
        column-load``, commit 972d87f). C_col in all is 177 fF against 0.19 pF, and tau_col
        42.2 ns at ss_cold against 45 ns.
+   * - scan walk over 64 frames
+     - Over 65 frames after ``valid`` the column walks by 0.81, 1.09 and 0.52 mV at OUT (tt,
+       ss_cold, ff_hot; ``make scan-walk`` on commit b7ebd06) against 0.3 mV, while the quiet
+       gates move at a rate that accounts for the same walk. The run at a tenth of the
+       tolerance (``make scan-solver``) that separates the solver's share had not ended.
    * - row 16's share through the servo
      - Not measured by a bench of its own with the continuous window from 244 ns; the scan's
        quiet slots carry it.

@@ -74,9 +74,11 @@ Runs outside CI, each recorded with its commit: `make trim-seeds` (commit 0dcfed
 code at 0 or 31 in 50 seeds, with the spread after trim 3.2 to 7.6 mV sigma; `make gain-mismatch`
 (commit ebf8aa0) read every row of five seeds at ff_hot between 41.57 and 42.47 dB; `make
 crossings` (commit 0dcfeda) met every budget at the six crossings (datasheet, section 9). These
-three were not repeated on the present core and sequencer. `make scan-walk` (64 frames after
-`valid`) and `make scan-solver` (the scan at ss_cold at reltol 1e-5) were started on commit
-b7ebd06 and had not ended when these figures were written.
+three were not repeated on the present core and sequencer. `make scan-walk` (commit b7ebd06) read
+rows_ok 16 at every corner with 65 frames between `valid` and the first step, and a walk of
+0.81, 1.09 and 0.52 mV at OUT over those frames (tt, ss_cold, ff_hot), over the design's 0.3 mV
+over 64 frames (`scan_walk` in `signoff/pending`). `make scan-solver` (the scan at ss_cold at
+reltol 1e-5) was started on the same commit and had not ended when these figures were written.
 
 ## Tools
 
