@@ -89,7 +89,6 @@ recording: all
 	$(PYTHON) -m ibara_column.recording --parameters $(RECORDING)/spec/model/tt/model_parameters.json \
 	    --case tests/cases/recording.json --plot doc/plots/recording.png
 
-# COL's capacitance by part and row 1's gate coupling, on the extraction at one corner
 # the scan at ss_cold at a tenth of its reltol, whose quiet-slot moves less those of the CI
 # run give the solver's share; KLU stops there with a time step too small at a bridge edge
 SOLVER      := $(BUILD)/scan_solver
@@ -103,11 +102,13 @@ scan-solver: all
 WALK        := $(BUILD)/scan_walk
 scan-walk: all
 	signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(WALK)/cells
-	for point in tt:1.8:25 ss_cold:1.7:0 ff_hot:1.9:60; do IFS=: read corner vdd temp <<< "$$point"; \
+	pids=""; for point in tt:1.8:25 ss_cold:1.7:0 ff_hot:1.9:60; do IFS=: read corner vdd temp <<< "$$point"; \
 	    SIGNOFF_VDD=$$vdd SIGNOFF_TEMP=$$temp $(PYTHON) -m ibara_column.scanrun --walk-frames 64 \
 	    --header $(WALK)/cells/spec/model/$$corner/header.spice \
-	    --netlist $(WALK)/cells/spec/model/$$corner/cells.spice --folder $(WALK)/$$corner & done; wait
+	    --netlist $(WALK)/cells/spec/model/$$corner/cells.spice --folder $(WALK)/$$corner & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
+# COL's capacitance by part and row 1's gate coupling, on the extraction at one corner
 LOAD        := $(BUILD)/column_load
 column-load: all
 	signoff sim signoff/column.toml model --corner $(CORNER) --out $(LOAD)
