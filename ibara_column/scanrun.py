@@ -3,11 +3,17 @@
 # ----------------------------------------------------------------------------
 # The column with its sequencer scans from reset through a short calibration
 # pass, the release and both parts of the relock. Once valid has risen the
-# column runs WALK_FRAMES frames alone, which shows its own walk; then the even
-# rows' electrodes step by +-1 mV, and AFTER_FRAMES frames later the odd rows'.
-# Each phase is read in the last whole frame before its step and the first
-# whole frame that starts AFTER_FRAMES frames later, once the servo has acted
-# on whatever of the step reached its window.
+# column runs WALK_FRAMES frames alone; then the even rows' electrodes step by
+# +-1 mV, and AFTER_FRAMES frames later the odd rows'. Each phase is read in the
+# last whole frame before its step and the first whole frame that starts
+# AFTER_FRAMES frames later (13 frames after the step, past 4/alpha = 12.7 at the
+# smallest alpha, 0.315 at ss_cold), once the servo has acted on whatever of the
+# step reached its window.
+#
+# The walk between valid and the first step is printed whole and split into the
+# part that the rows' own gates carry (their charge drifting, which the servo
+# cannot see) and the rest, the column's. In CI the walk spans one or two frames,
+# to keep the run short; make scan-walk runs 64 frames at every corner.
 #
 # rows_ok is the specification's reading: a stepped row passes with 40 dB or
 # more in its own slot and every quiet slot moved by under 1% of its change.
@@ -33,7 +39,7 @@ RESET_S = 0.5e-6
 RELEASE_FRAMES = 5
 COARSE_FRAMES = 8
 FINE_FRAMES = 10
-WALK_FRAMES = 8
+WALK_FRAMES = 1
 AFTER_FRAMES = 12
 SLACK_FRAMES = 2
 VECTORS = 7 + measure.SLOTS
@@ -167,9 +173,31 @@ def phase(time, whole, gates, step_s, after_frames, run):
     if not ratios or min(stepped) == 0:
         raise measure.MeasureError(f"the {run} rows' gates or slots did not move with their step")
     quiet = max(abs(moved[row]) for row in range(measure.SLOTS) if row not in steps)
-    return {"gain": gain, "leak": leak, "passed": passed, "first": first, "second": second,
+    return {"run": run, "gain": gain, "leak": leak, "passed": passed, "first": first, "second": second,
             "before": before, "after": after, "gates_before": gates_before, "gates_after": gates_after,
             "quiet_gate_uv": quiet * 1e6, "gate_share": quiet * float(np.mean(ratios)) / min(stepped)}
+
+
+def walk_split(time, whole, gates, valid_s, even_s, phases):
+    """The walk between valid and the even step split into the rows' own gates and the column (V at OUT).
+
+    A slot's move is its gate's move times its row's gain from gate to OUT, as its own step phase
+    measured it (signed; the calibration row, which has no step, takes the rows' mean), plus what the
+    column itself adds. Returns (largest gate part, largest column part) over the 17 slots: a walk that
+    the gates carry is their charge drifting, which the servo does not see, not the column's."""
+    (first, _, before), (second, _, after) = measure._frame_after(whole, valid_s), measure._frame_before(whole, even_s)
+    moved = [b - a for a, b in zip(gate_levels(time, gates, first), gate_levels(time, gates, second))]
+    gains = {}
+    for found in phases.values():
+        for row in steps_mv(found["run"]):
+            gate_move = found["gates_after"][row] - found["gates_before"][row]
+            if gate_move == 0:
+                raise measure.MeasureError(f"row {row}'s gate did not move with its step")
+            gains[row] = (found["after"][row] - found["before"][row]) / gate_move
+    mean = float(np.mean(list(gains.values())))
+    gate_part = [gains.get(slot, mean) * moved[slot] for slot in range(measure.SLOTS)]
+    column_part = [(b - a) - part for a, b, part in zip(before, after, gate_part)]
+    return max(abs(part) for part in gate_part), max(abs(part) for part in column_part)
 
 
 def write_reads(path, phases):
@@ -207,6 +235,7 @@ def read_run(place, vdd, walk_frames=WALK_FRAMES, after_frames=AFTER_FRAMES, kee
 
     phases = {run: phase(time, whole, gates, step_s, after_frames, run)
               for run, step_s in (("even", even_s), ("odd", odd_s))}
+    walk_gates, walk_column = walk_split(time, whole, gates, rises[0], even_s, phases)
     if phases["even"]["second"] + measure.FRAME_S > odd_s:
         raise measure.MeasureError("the even phase's compared frame reaches the odd rows' step")
     window = (time >= walk_first) & (time <= phases["odd"]["second"] + measure.FRAME_S)
@@ -225,6 +254,8 @@ def read_run(place, vdd, walk_frames=WALK_FRAMES, after_frames=AFTER_FRAMES, kee
         "even_leak_pct": 100 * phases["even"]["leak"],
         "odd_leak_pct": 100 * phases["odd"]["leak"],
         "walk_mv": 1e3 * walk,
+        "walk_gates_mv": 1e3 * walk_gates,
+        "walk_column_mv": 1e3 * walk_column,
         "walk_frames": round((max(frame[0] for frame in whole if frame[1] < even_s) - walk_first)
                              / measure.FRAME_S),
         "valid_us": rises[0] * 1e6,

@@ -2,7 +2,11 @@
 # trim.py: production trim of the sixteen row codes
 # ----------------------------------------------------------------------------
 import argparse
+import fcntl
+import hashlib
+import json
 import re
+import shutil
 import statistics
 import sys
 from pathlib import Path
@@ -193,28 +197,78 @@ def spread(values):
     return statistics.pstdev(values) * 1e3, max(map(abs, values)) * 1e3
 
 
+def trim_figures(cal_code, codes, before, after):
+    sigma_before, worst_before = spread(before)
+    sigma_after, worst_after = spread(after)
+    return {"cal_code": cal_code, "spread_before_mv": sigma_before, "worst_before_mv": worst_before,
+            "spread_after_mv": sigma_after, "worst_after_mv": worst_after,
+            "codes_at_rail": sum(code in (0, 2 ** BITS - 1) for code in codes)}
+
+
+# ---- one trim for each sample ------------------------------------------------------
+# The trim is made at TRIM_TEMP and TRIM_VDD whatever the point of the check, so the runs of one
+# mismatch sample at several supplies and temperatures share one trim, as a part trimmed once on
+# the tester is then used at every condition. Each trim deck sets its own temperature and supply
+# after the header, so the key leaves the header's own lines for them out.
+
+def trim_key(header, netlist):
+    """Digest of what a trim depends on: the header without its comments, .temp and vdd lines, and the cells."""
+    try:
+        lines = [line for line in Path(header).read_text().splitlines()
+                 if not re.match(r"\s*(\*|\.temp\b|\.param\s+vdd\s*=)", line, re.IGNORECASE)]
+        cells = Path(netlist).read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read the trim's inputs: {error}") from error
+    digest = hashlib.sha256("\n".join(lines).encode())
+    digest.update(b"\0" + cells.encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_trim(header, netlist, folder, table, store):
+    """Trim once for each key in store, under a lock, and copy the table to table.
+
+    Returns (figures, folder whose runs made the trim)."""
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    key = trim_key(header, netlist)
+    kept, record = store / f"{key}.txt", store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (kept.is_file() and record.is_file()):
+            column = Column(header, netlist, folder, TRIM_TEMP, TRIM_VDD)
+            cal_code, codes, before, after = trim(column)
+            write_table(kept, cal_code, codes, before, after)
+            record.write_text(json.dumps({"figures": trim_figures(cal_code, codes, before, after),
+                                          "made_in": str(Path(folder).resolve())}))
+        try:
+            found = json.loads(record.read_text())
+            figures, made_in = found["figures"], found["made_in"]
+        except (OSError, ValueError, KeyError) as error:
+            raise TrimError(f"unreadable trim record {record}: {error}") from error
+        read_table(kept)
+        shutil.copyfile(kept, table)
+    return figures, made_in
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ibara_column.trim", description="Production trim of the column.")
     ngspice.add_run_arguments(parser, "build/trim")
     parser.add_argument("--table", default=None, help="trim table to write (default: FOLDER/trim_table.txt)")
     parser.add_argument("--check", action="store_true", help="then scan at SIGNOFF_VDD and SIGNOFF_TEMP and print dev_mv")
     parser.add_argument("--frames", type=int, default=2, help="continuous frames of the check scan")
+    parser.add_argument("--store", default=None,
+                        help="trims shared by the runs of one sample (default: trim_tables beside FOLDER)")
     args = ngspice.parse_run_arguments(parser, argv)
     folder = Path(args.folder)
     table = Path(args.table) if args.table else folder / "trim_table.txt"
+    store = Path(args.store) if args.store else folder.resolve().parent / "trim_tables"
 
     try:
-        column = Column(args.header, args.netlist, folder, TRIM_TEMP, TRIM_VDD)
-        cal_code, codes, before, after = trim(column)
-        write_table(table, cal_code, codes, before, after)
-        sigma_before, worst_before = spread(before)
-        sigma_after, worst_after = spread(after)
-        print(f"cal_code = {cal_code}")
-        print(f"spread_before_mv = {sigma_before:.3f}")
-        print(f"worst_before_mv = {worst_before:.3f}")
-        print(f"spread_after_mv = {sigma_after:.3f}")
-        print(f"worst_after_mv = {worst_after:.3f}")
-        print(f"codes_at_rail = {sum(code in (0, 2 ** BITS - 1) for code in codes)}")
+        folder.mkdir(parents=True, exist_ok=True)
+        figures, made_in = shared_trim(args.header, args.netlist, folder, table, store)
+        for name, value in figures.items():
+            print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"trim made by the runs in {made_in}")
         if args.check:
             vdd, temp = ngspice.conditions()
             deviation = scanwave.check_levels(args.header, args.netlist, folder, read_table(table), vdd, temp,

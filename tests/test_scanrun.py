@@ -39,14 +39,14 @@ def write_run(folder, level, gate=None, step=10e-9, first=FIRST, valid_rise=VALI
 
 
 def column(drift_mv=0.1, gain=150.0, leak_mv=0.75, leak_slot=3, walk_mv=0.0):
-    """OUT's levels: every slot drifts by drift_mv over the record, steps by walk_mv halfway between valid
-    and the even step, stepped rows move by gain times their step after their phase, and leak_slot moves by leak_mv
+    """OUT's levels: every slot drifts by drift_mv over the record, steps by walk_mv a frame after valid
+    (before the even step), stepped rows move by gain times their step after their phase, and leak_slot moves by leak_mv
     more once its lower neighbour (an even row) has stepped."""
     even, odd = scanrun.steps_mv("even"), scanrun.steps_mv("odd")
 
     def level(start, slot):
         value = 0.9 + 1e-3 * drift_mv * (start - FIRST) / (STOP - FIRST)
-        value += 1e-3 * walk_mv * (start > 0.5 * (VALID + EVEN))
+        value += 1e-3 * walk_mv * (start > VALID + FRAME)
         if start > EVEN:
             value += 1e-3 * gain * even.get(slot, 0.0)
             if slot == leak_slot and (leak_slot - 1) in even:
@@ -101,6 +101,47 @@ def test_walk_is_read_between_valid_and_the_first_step(tmp_path):
     assert figures["valid_us"] == pytest.approx(VALID * 1e6, abs=0.02)
     still, _ = scanrun.read_run(write_run(tmp_path / "still", column(walk_mv=0.0, drift_mv=0.0)), VDD)
     assert still["walk_mv"] < 1e-6
+
+
+def stepped_gate(drift_v_per_frame=0.0):
+    """Each row's gate: its own step (+-1 mV) in its phase, plus a drift from valid on."""
+    even, odd = scanrun.steps_mv("even"), scanrun.steps_mv("odd")
+
+    def gate(time, row):
+        stepped = 1e-3 * (even.get(row, 0) * (time > EVEN) + odd.get(row, 0) * (time > ODD))
+        return 0.84 + stepped + drift_v_per_frame * max(time - VALID, 0.0) / FRAME
+    return gate
+
+
+def drifting_column(gate_drift_v_per_frame, out_per_gate=150.0, walk_mv=0.0):
+    """column() whose slots also follow their gates' drift at out_per_gate (150 is the rows' own gain)."""
+    base = column(leak_mv=0.0, drift_mv=0.0, walk_mv=walk_mv)
+
+    def level(start, slot):
+        return base(start, slot) + out_per_gate * gate_drift_v_per_frame * max(start + slot * SLOT - VALID, 0.0) / FRAME
+    return level
+
+
+def test_walk_carried_by_the_gates_is_not_the_columns(tmp_path):
+    # gates drift 2 uV a frame; OUT follows at the rows' gain of 150: the walk is all the gates'
+    figures, _ = scanrun.read_run(write_run(tmp_path, drifting_column(2e-6), gate=stepped_gate(2e-6)), VDD)
+    frames = figures["walk_frames"]
+    assert figures["walk_mv"] == pytest.approx(0.3 * frames, rel=0.1)
+    assert figures["walk_gates_mv"] == pytest.approx(figures["walk_mv"], rel=0.02)
+    assert figures["walk_column_mv"] < 0.02 * figures["walk_mv"]
+
+
+def test_walk_of_the_column_with_still_gates_is_the_columns(tmp_path):
+    figures, _ = scanrun.read_run(write_run(tmp_path, drifting_column(0.0, walk_mv=0.6), gate=stepped_gate()), VDD)
+    assert figures["walk_column_mv"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["walk_gates_mv"] < 1e-6
+
+
+def test_walk_against_its_gates_sign_is_counted_twice(tmp_path):
+    # OUT moves opposite to what its gates give: the column's part is twice the walk's size
+    figures, _ = scanrun.read_run(write_run(tmp_path, drifting_column(2e-6, out_per_gate=-150.0),
+                                            gate=stepped_gate(2e-6)), VDD)
+    assert figures["walk_column_mv"] == pytest.approx(2 * figures["walk_mv"], rel=0.03)
 
 
 def test_quiet_gates_share_is_read_at_the_same_slot_phase(tmp_path):

@@ -77,3 +77,56 @@ def test_gain_spread_and_power_fail_on_missing_files(tmp_path):
     absent = str(tmp_path / "absent.spice")
     assert gainspread.main(["--header", absent, "--netlist", absent, "--folder", str(tmp_path)]) == 1
     assert scanwave.main(["power", "--header", absent, "--netlist", absent, "--folder", str(tmp_path)]) == 1
+
+
+def write_inputs(folder, temp, vdd, model="tt"):
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = folder / "header.spice", folder / "cells.spice"
+    header.write_text(f"* {model} temp={temp} vdd={vdd} sample 1\n.include corners/{model}.spice\n"
+                      f".temp {temp}\n.param vdd={vdd}\n")
+    cells.write_text(".subckt column_core a b\n.ends\n")
+    return header, cells
+
+
+def test_one_trim_serves_every_point_of_a_sample(tmp_path, monkeypatch):
+    made = []
+
+    def fake_trim(column):
+        made.append(column.folder)
+        return 17, [16 + row % 3 for row in range(trim.ROWS)], [0.01 * row for row in range(trim.ROWS)], \
+            [0.001 * (row % 5 - 2) for row in range(trim.ROWS)]
+    monkeypatch.setattr(trim, "trim", fake_trim)
+    store = tmp_path / "store"
+    cold = tmp_path / "cold"
+    first, _ = trim.shared_trim(*write_inputs(cold, 0, 1.7), cold, cold / "table.txt", store)
+    hot = tmp_path / "hot"
+    second, made_in = trim.shared_trim(*write_inputs(hot, 60, 1.9), hot, hot / "table.txt", store)
+    assert len(made) == 1 and made_in == str(cold.resolve())
+    assert first == second and first["cal_code"] == 17
+    assert (cold / "table.txt").read_text() == (hot / "table.txt").read_text()
+    # another process corner is another trim
+    ss = tmp_path / "ss"
+    trim.shared_trim(*write_inputs(ss, 0, 1.7, model="ss"), ss, ss / "table.txt", store)
+    assert len(made) == 2
+
+
+def test_trim_key_follows_the_cells_and_the_models_only(tmp_path):
+    base = trim.trim_key(*write_inputs(tmp_path / "a", 0, 1.7))
+    assert trim.trim_key(*write_inputs(tmp_path / "b", 60, 1.9)) == base
+    assert trim.trim_key(*write_inputs(tmp_path / "c", 0, 1.7, model="ff")) != base
+    header, cells = write_inputs(tmp_path / "d", 0, 1.7)
+    cells.write_text(".subckt column_core a b c\n.ends\n")
+    assert trim.trim_key(header, cells) != base
+    with pytest.raises(trim.TrimError):
+        trim.trim_key(tmp_path / "none.spice", cells)
+
+
+def test_garbled_trim_record_fails(tmp_path):
+    header, cells = write_inputs(tmp_path / "a", 0, 1.7)
+    store = tmp_path / "store"
+    store.mkdir()
+    key = trim.trim_key(header, cells)
+    (store / f"{key}.txt").write_text("0 16 0.0 0.0\n")
+    (store / f"{key}.json").write_text("{not json")
+    with pytest.raises(trim.TrimError):
+        trim.shared_trim(header, cells, tmp_path / "a", tmp_path / "a" / "t.txt", store)
