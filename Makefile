@@ -121,7 +121,10 @@ plots:
 	$(PYTHON) doc/plots/make_plots.py --spec $(SPEC)
 
 # ---- tests and sign-off ---------------------------------------------------------
-test: all pytest signoff
+# The builds and the unit tests run side by side, then the sign-off.
+test:
+	$(MAKE) -j4 all pytest
+	$(MAKE) signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -475,3 +475,17 @@ Fix: the detector samples COL through a minimum CMOS switch onto a 35 fF MIM cap
 the window is open, so its comparators see COL only in the window, where the calibration row is
 selected. In a locked scan they never switch. The settling bench at ss_cold reads 0.17 mV with a
 step of 284 mV, and the low threshold moved to 113 to 136 mV off VCM over five seeds.
+
+36. Digital clock refused by the cosimulation
+=============================================
+
+The sequencer's clock reaches only its RTL, yet the analog pulse source that made it put four
+breakpoints into every clock period, and the solver cut its step to a tenth after each. A
+digital clock (XSPICE ``d_osc``) feeding the RTL directly took a third of the time points out of
+the scan deck (82,511 to 55,241 over the first 130 us at tt, 19% less CPU time), but the Icarus
+shim of ``d_cosim`` then reported 16 to 41 time reversals a run, each where the solver rejected a
+step after a clock event had already been passed to Icarus, which cannot step back.
+
+Fix: none kept. The clock is the analog pulse source again, and the scan's cost was cut by its
+length instead (one walk frame before the first step in CI, the 64-frame walk in ``make
+scan-walk``).

@@ -6,13 +6,14 @@
 # at nominal, with fewer internal nodes for ngspice to solve. Junction areas and
 # perimeters go to the net that they sit on, so a finger drawn the other way
 # round adds its drain area to the same net. Only nominal runs use the merged
-# cell: the column's mismatch runs keep Magic's own netlist.
+# cells: the column's mismatch runs keep the netlists as written.
 import argparse
 import re
 import sys
 from pathlib import Path
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
+TOKEN = re.compile(r"\S+?='[^']*'|\S+")
 JUNCTION = ("ad", "as", "pd", "ps")
 MULTIPLIERS = ("m", "mult", "mf")
 
@@ -34,7 +35,7 @@ def _joined(lines):
 
 def _instance(line):
     """(name, nets, model, {parameter: text}) of an X line."""
-    tokens = line.split()
+    tokens = TOKEN.findall(line)
     split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
     if split < 3:
         raise MergeError(f"instance without nets or model: {line}")
@@ -66,13 +67,16 @@ def merge(lines):
 
     X lines of one model, nets and size become one instance with m (and the kit's mult or mf, which
     scale its mismatch) set to their count. A MOS's drain and source may be swapped between fingers.
+    A schematic's MOS, whose junctions are expressions of its size, merges only with instances of the
+    same nets in the same order and the same text.
     Two-terminal C lines between the same nets are summed. Other lines are kept as they are."""
     groups, order, caps, kept = {}, [], {}, []
     for line in _joined(lines):
         head = line[:1].upper()
         if head == "X":
             name, nets, model, params = _instance(line)
-            if MOS.match(model):
+            literal = any(params.get(name, "0").startswith(("'", "{")) for name in JUNCTION)
+            if MOS.match(model) and not literal:
                 if len(nets) != 4:
                     raise MergeError(f"a MOS needs four nets: {line}")
                 drain, gate, source, bulk = nets
@@ -158,6 +162,13 @@ def merge_cell(text, cell):
         head += 1
     body = merge(lines[head:end])
     return "\n".join(lines[:head] + body + lines[end:]) + "\n"
+
+
+def merge_cells(text, cells):
+    """merge_cell for each named subcircuit in turn."""
+    for cell in cells:
+        text = merge_cell(text, cell)
+    return text
 
 
 def main(argv=None):

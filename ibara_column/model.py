@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import ngspice
 from .ngspice import ROOT, SimulationError
-from .scanwave import CLOCK_NS, FRAME_NS, READ_NS
+from .scanwave import CLOCK_NS, FRAME_NS, READ_NS, SLOT_NS, WINDOW_CLOSE_NS, WINDOW_OPEN_NS
 
 # ---- constants ---------------------------------------------------------------
 BOLTZMANN = 1.380649e-23
@@ -26,7 +26,8 @@ ROW_RATE_HZ = 1e9 / FRAME_NS
 ROW_NYQUIST_HZ = ROW_RATE_HZ / 2
 WIDE_HZ = 100e6
 NOISE_POINTS = 8
-WINDOW_S = 0.5 * CLOCK_NS * 1e-9
+WINDOW_S = (WINDOW_CLOSE_NS - WINDOW_OPEN_NS) * 1e-9
+EARLY_SELECT_NS = WINDOW_CLOSE_NS            # calibration row selected this far into slot 16
 READ_S = READ_NS * 1e-9
 DRIFT_K_PER_S = 1.0 / 60.0
 M1_W_UM, M1_L_UM = 400.0, 0.5
@@ -176,6 +177,17 @@ def servo_correction(p):
     """Share of the calibration row's error removed in one window, COL taken as following HOLD at once."""
     rate = p.gm_ota_s * hold_to_col(p) / p.c_hold_f
     return 1 - math.exp(-rate * WINDOW_S)
+
+
+def window_share(tau_s, open_s=(SLOT_NS - EARLY_SELECT_NS + WINDOW_OPEN_NS) * 1e-9,
+                 close_s=(SLOT_NS - EARLY_SELECT_NS + WINDOW_CLOSE_NS) * 1e-9):
+    """Share of row 16's change at COL that the servo nulls into every row.
+
+    The calibration row is selected early in slot 16, so the window sees row 16's residual from open_s
+    to close_s after that select, and the loop nulls its average over the window."""
+    if tau_s <= 0 or not 0 <= open_s < close_s:
+        raise ModelError("a window share needs a positive time constant and an open window")
+    return tau_s * (math.exp(-open_s / tau_s) - math.exp(-close_s / tau_s)) / (close_s - open_s)
 
 
 def sampled_share(correction):
@@ -676,6 +688,8 @@ def report(p):
         ("offset_sigma_mv", offset_sigma_col(p) * 1e3, "mV", "estimate: M1 threshold mismatch at COL"),
         ("trim_reach_sigma", trim_reach_sigma(p), "", "estimate: half the DAC range in offset sigmas"),
         ("servo_correction", servo_correction(p), "", "estimate: share removed per frame"),
+        ("row16_servo_share_pct", 100 * window_share(tau_column(p)), "%",
+         "estimate: row 16's COL change taken into every row, its residual averaged over the window"),
         ("hold_to_col", hold_to_col(p), "", "COL per volt at HOLD"),
         ("r0_row_tohm", p.r0_row_ohm * 1e-12, "TOhm", "pseudo-resistor of row 8"),
         ("r0_cal_tohm", p.r0_cal_ohm * 1e-12, "TOhm", "pseudo-resistor of the calibration row"),

@@ -28,7 +28,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ngspice
-from .merge_parallel import MergeError, merge_cell
+from .merge_parallel import MergeError, merge_cells
 from .ngspice import ROOT, SimulationError
 
 DECK = ROOT / "benches" / "scan.sp"
@@ -44,7 +44,9 @@ AFTER_FRAMES = 12
 SLACK_FRAMES = 2
 VECTORS = 7 + measure.SLOTS
 INIT = ("set xtrtol=7",)
-CELL = "column_core"
+# every cell with its parallel instances merged: a scan at a corner has no mismatch, and the
+# merged trim DAC and bias mirror cut the run's time by about a tenth
+CELLS = ("column_core", "row_driver", "trim_dac", "pr_bias", "bias_mirror", "servo", "out_buffer", "range_detector")
 
 
 def schedule(walk_frames=WALK_FRAMES, after_frames=AFTER_FRAMES):
@@ -284,7 +286,7 @@ def main(argv=None):
         if not args.read_only:
             folder.mkdir(parents=True, exist_ok=True)
             merged = folder / "cells_merged.spice"
-            merged.write_text(merge_cell(Path(args.netlist).read_text(), CELL))
+            merged.write_text(merge_cells(Path(args.netlist).read_text(), CELLS))
             text = deck(args.header, merged, vdd, temp, args.walk_frames, args.after_frames)
             if args.reltol:
                 text, count = re.subn(r"(?m)reltol=\S+", f"reltol={args.reltol:g}", text)

@@ -6,6 +6,7 @@ import pytest
 from ibara_column.merge_parallel import MergeError, merge, merge_cell
 
 PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
 
 
 def test_fingers_drawn_either_way_round_merge_with_their_areas_on_their_nets():
@@ -75,3 +76,17 @@ def test_only_the_named_cell_is_merged():
     core = out[out.index(".subckt column_core a g") + 1:out.index(".ends")]
     assert len(core) == 1 and "m=2" in core[0]
     assert sum(line.startswith("X") for line in out) == 3
+
+
+def test_schematic_instances_with_expressions_merge_only_when_alike():
+    junction = "ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2 * (W/nf + 0.29)'"
+    lines = [f"XMC2[{index}] c2 VCD s2 VSS {NFET} l=1 w=0.5 nf=1 {junction} mult=1 m=1" for index in range(4)]
+    lines.append(f"XMC3 s2 VCD c2 VSS {NFET} l=1 w=0.5 nf=1 {junction} mult=1 m=1")
+    out = merge(lines)
+    assert len(out) == 2
+    merged = next(line for line in out if line.startswith("XMC2"))
+    assert merged.split()[1:5] == ["c2", "VCD", "s2", "VSS"]
+    assert "mult=4 m=4" in merged and "ad='int((nf+1)/2) * W/nf * 0.29'" in merged
+    assert merged.count(" m=") == 1
+    # drawn the other way round, it stays its own instance with its text whole
+    assert any(line.startswith("XMC3 s2 VCD c2") and "pd='2 * (W/nf + 0.29)'" in line for line in out)

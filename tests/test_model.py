@@ -83,7 +83,21 @@ def test_servo_correction():
     assert model.hold_to_col(p) == pytest.approx(10.0)
     rate = 3e-6 * 10 / 10e-12
     assert model.servo_correction(p) == pytest.approx(1 - math.exp(-rate * model.WINDOW_S))
-    assert model.WINDOW_S == pytest.approx(48.83e-9, rel=1e-3)
+    assert model.WINDOW_S == pytest.approx(97.66e-9, rel=1e-3)
+
+
+def test_window_share_of_row_16():
+    # window 293 to 391 ns after the early select: tau (e^-293/tau - e^-391/tau) / 97.7 ns
+    tau = 42.2e-9
+    expected = tau * (math.exp(-292.97e-9 / tau) - math.exp(-390.63e-9 / tau)) / 97.66e-9
+    assert model.window_share(tau) == pytest.approx(expected, rel=1e-3)
+    assert 3.5e-4 < model.window_share(tau) < 4.0e-4
+    # twice the time constant lets in some fifty times more
+    assert model.window_share(2 * tau) > 40 * model.window_share(tau)
+    with pytest.raises(model.ModelError):
+        model.window_share(0.0)
+    with pytest.raises(model.ModelError):
+        model.window_share(tau, open_s=400e-9, close_s=300e-9)
 
 
 def test_sampled_share_of_a_first_order_loop():

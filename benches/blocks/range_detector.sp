@@ -21,14 +21,16 @@ xsi2p   WIN   STIMN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0
 
 * ---- two detectors, COL ramped up and down ------------------------------------
 * COL comes through the column's output resistance onto its 0.19 pF budget and
-* VCM through 10 kOhm. Each ramp waits 8 frames at 0.9 V, jumps to 80 mV off VCM
-* and then moves 1 mV a frame, so each strobe sees COL 1 mV further out.
+* VCM through 10 kOhm. Each ramp waits 8 frames at 0.9 V, jumps to 95 mV off VCM
+* and then moves 1 mV a frame up to 260 mV, so each strobe sees COL 1 mV further
+* out. A threshold outside 95 to 260 mV reads at the jump or not at all, and either
+* fails its row.
 .param t0 = {8*frame}
 .param t1 = {10*frame}
-.param t2 = {240*frame}
+.param t2 = {175*frame}
 vcmsu   VCMSU 0     0.9
 rvcmu   VCMSU VCMU  10k
-vcolu   COLSU 0     pwl(0 0.9  {t0} 0.9  {t1} 0.98  {t2} 1.21)
+vcolu   COLSU 0     pwl(0 0.9  {t0} 0.9  {t1} 0.995 {t2} 1.16)
 rcolu   COLSU COLU  170k
 XCCU    COLU  0     sky130_fd_pr__cap_mim_m3_1 W=9.7 L=9.7 MF=1
 vddu    VDDU  0     {vdd}
@@ -36,7 +38,7 @@ xup     VDDU 0 COLU VCMU WIN VBN HIU LOU range_detector
 
 vcmsd   VCMSD 0     0.9
 rvcmd   VCMSD VCMD  10k
-vcold   COLSD 0     pwl(0 0.9  {t0} 0.9  {t1} 0.82  {t2} 0.59)
+vcold   COLSD 0     pwl(0 0.9  {t0} 0.9  {t1} 0.805 {t2} 0.64)
 rcold   COLSD COLD  170k
 XCCD    COLD  0     sky130_fd_pr__cap_mim_m3_1 W=9.7 L=9.7 MF=1
 vddd    VDDD  0     {vdd}
@@ -60,7 +62,7 @@ let col_load_ff = 1e15*abs(imag(i(vcola)))/(2*pi*1e6)
 echo "col_load_ff = $&col_load_ff"
 
 * ---- ramps --------------------------------------------------------------------
-tran 200n 1.6m
+tran 200n 1.17m
 meas tran t_hi when v(HIU)=v(HALF) rise=1 td=60u
 meas tran t_lo when v(LOD)=v(HALF) rise=1 td=60u
 * COL and VCM as the comparators saw them, 2 ns before the strobe that set the output
@@ -78,8 +80,8 @@ echo "range_lo_mv = $&range_lo_mv"
 * both outputs low at 0.9 V, and neither wrong output set on the other ramp
 meas tran hiu_quiet max v(HIU) from=2u to=50u
 meas tran lou_quiet max v(LOU) from=2u to=50u
-meas tran lou_ramp  max v(LOU) from=2u to=1.6m
-meas tran hid_ramp  max v(HID) from=2u to=1.6m
+meas tran lou_ramp  max v(LOU) from=2u to=1.17m
+meas tran hid_ramp  max v(HID) from=2u to=1.17m
 let half = v(HALF)[0]
 let wrong_outputs = (hiu_quiet gt half) + (lou_quiet gt half) + (lou_ramp gt half) + (hid_ramp gt half)
 echo "wrong_outputs = $&wrong_outputs"
