@@ -25,7 +25,7 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         merged = folder / "cells_merged.spice"
         merged.write_text(merge_cells(Path(args.netlist).read_text(), scanrun.CELLS))
-        text = scanrun.corner_deck(DECK, args.header, merged, vdd, temp)
+        text = scanrun.corner_deck(DECK, Path(args.header).resolve(), merged, vdd, temp)
         place = scanrun.run_side_by_side({"modes": text}, folder)["modes"]
     except (SimulationError, MergeError, OSError) as error:
         print(f"modes run failed: {error}", file=sys.stderr)

@@ -287,7 +287,7 @@ def main(argv=None):
             folder.mkdir(parents=True, exist_ok=True)
             merged = folder / "cells_merged.spice"
             merged.write_text(merge_cells(Path(args.netlist).read_text(), CELLS))
-            text = deck(args.header, merged, vdd, temp, args.walk_frames, args.after_frames)
+            text = deck(Path(args.header).resolve(), merged, vdd, temp, args.walk_frames, args.after_frames)
             if args.reltol:
                 text, count = re.subn(r"(?m)reltol=\S+", f"reltol={args.reltol:g}", text)
                 if count != 1:
