@@ -8,7 +8,7 @@ CELLS       := column_core row_driver trim_dac pr_bias bias_mirror servo out_buf
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_OPTS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl layout flow sim bench crossings trim trim-seeds gain-mismatch recording column-load scan-solver scan-walk plots test pytest signoff clean
+.PHONY: all netlists rtl layout flow sim bench crossings trim trim-seeds gain-mismatch recording column-load scan-solver scan-walk supply-recovery plots test pytest signoff clean
 
 all: netlists rtl layout flow
 
@@ -107,6 +107,17 @@ scan-walk: all
 	    --header $(WALK)/cells/spec/model/$$corner/header.spice \
 	    --netlist $(WALK)/cells/spec/model/$$corner/cells.spice --folder $(WALK)/$$corner & pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+# VDD stepped 30 mV up and 30 mV down at ss_cold, on through the default 3.0 ms pass that the
+# step requests, the release and the relock, then every row's COL against 0.9 V (two runs of
+# about 3.5 ms side by side). Register 17 is written back to 120 while scanning, after the
+# bench's first short pass.
+RECOVERY    := $(BUILD)/supply_recovery
+supply-recovery: all
+	signoff sim signoff/column.toml model --corner ss_cold --out $(RECOVERY)/cells
+	SIGNOFF_VDD=1.7 SIGNOFF_TEMP=0 $(PYTHON) -m ibara_column.supplystep --recovery \
+	    --header $(RECOVERY)/cells/spec/model/ss_cold/header.spice \
+	    --netlist $(RECOVERY)/cells/spec/model/ss_cold/cells.spice --folder $(RECOVERY)/run
 
 # COL's capacitance by part and row 1's gate coupling, on the extraction at one corner
 LOAD        := $(BUILD)/column_load
