@@ -83,12 +83,18 @@ cload OUT 0 2p
 
 .control
 save v(xdut.xanalog.COL) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid) v(alarm)
-+ v(xdut.PRCAL) v(VDD) v(xdut.xanalog.HOLD) v(xdut.RHI) v(xdut.RLO)
++ v(xdut.PRCAL) v(VDD) v(xdut.xanalog.HOLD) v(xdut.RHI) v(xdut.RLO) v(xdut.xanalog.V1)
++ v(xdut.xanalog.xcore.gate0) v(xdut.xanalog.xcore.gate1) v(xdut.xanalog.xcore.gate2) v(xdut.xanalog.xcore.gate3) v(xdut.xanalog.xcore.gate4) v(xdut.xanalog.xcore.gate5)
++ v(xdut.xanalog.xcore.gate6) v(xdut.xanalog.xcore.gate7) v(xdut.xanalog.xcore.gate8) v(xdut.xanalog.xcore.gate9) v(xdut.xanalog.xcore.gate10) v(xdut.xanalog.xcore.gate11)
++ v(xdut.xanalog.xcore.gate12) v(xdut.xanalog.xcore.gate13) v(xdut.xanalog.xcore.gate14) v(xdut.xanalog.xcore.gate15) v(xdut.xanalog.xcore.gate16)
 tran 10n 300u 0 20n
 rusage time
 * the solver's own time points: each slot is read 2 ns before the calibration row's early select
 set wr_singlescale
 wrdata supply_waves.txt v(xdut.xanalog.COL) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid)
-+ v(alarm) v(xdut.PRCAL) v(VDD) v(xdut.xanalog.HOLD) v(xdut.RHI) v(xdut.RLO)
++ v(alarm) v(xdut.PRCAL) v(VDD) v(xdut.xanalog.HOLD) v(xdut.RHI) v(xdut.RLO) v(xdut.xanalog.V1)
++ v(xdut.xanalog.xcore.gate0) v(xdut.xanalog.xcore.gate1) v(xdut.xanalog.xcore.gate2) v(xdut.xanalog.xcore.gate3) v(xdut.xanalog.xcore.gate4) v(xdut.xanalog.xcore.gate5)
++ v(xdut.xanalog.xcore.gate6) v(xdut.xanalog.xcore.gate7) v(xdut.xanalog.xcore.gate8) v(xdut.xanalog.xcore.gate9) v(xdut.xanalog.xcore.gate10) v(xdut.xanalog.xcore.gate11)
++ v(xdut.xanalog.xcore.gate12) v(xdut.xanalog.xcore.gate13) v(xdut.xanalog.xcore.gate14) v(xdut.xanalog.xcore.gate15) v(xdut.xanalog.xcore.gate16)
 .endc
 .end

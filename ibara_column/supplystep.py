@@ -17,7 +17,7 @@ from .ngspice import ROOT, SimulationError, add_run_arguments, conditions, parse
 DECK = ROOT / "benches" / "supply_step.sp"
 WAVES = "supply_waves.txt"
 NAMES = ("col", "slot0", "slot1", "slot2", "slot3", "slot4", "valid", "alarm", "prcal", "vdd", "hold",
-         "rhi", "rlo")
+         "rhi", "rlo", "v1", *(f"gate{row}" for row in range(measure.SLOTS)))
 FRAME_S = measure.FRAME_S
 SLOT_S = measure.SLOT_S
 CLOCK_S = scanrun.CLOCK_S
@@ -182,7 +182,7 @@ def step_figures(waves, whole, vdd, step_s, volts, since_s, until_s):
 
 
 def closes(waves, step_s, until_s):
-    """(close time, COL, HOLD at the close, RHI, RLO as the sequencer reads them, valid, PRCAL) of every
+    """(close time, COL, HOLD and V1 at the close, RHI, RLO as the sequencer reads them, valid, PRCAL) of every
     frame's window close from the frame before the step on."""
     time = waves["time"]
     events = [start for start, slot in measure.selects(time, waves["slot"]) if slot == 0]
@@ -192,17 +192,32 @@ def closes(waves, step_s, until_s):
         if close < step_s - FRAME_S or close > until_s:
             continue
         read = start + RANGE_READ_NS * 1e-9
-        rows.append((close, *(float(np.interp(close, time, waves[name])) for name in ("col", "hold")),
+        rows.append((close, *(float(np.interp(close, time, waves[name])) for name in ("col", "hold", "v1")),
                      *(float(np.interp(read, time, waves[name])) for name in ("rhi", "rlo", "valid", "prcal"))))
     return rows
 
 
 def write_closes(path, run):
-    lines = ["# close (s), COL (V), HOLD (V), RHI, RLO (V, as read), valid, PRCAL (V)"]
+    lines = ["# close (s), COL, HOLD, V1, RHI and RLO as read, valid, PRCAL (V)"]
     for label, rows in run.items():
         lines.append(f"# {label}")
         lines += [" ".join(f"{value:.6e}" for value in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def row_table(waves, whole, step_s, back_s):
+    """Lines of slot, COL and the row's gate at its own read, in the last whole frame before the step
+    and the first after valid's return (V)."""
+    before = measure._frame_before(whole, step_s)
+    after = next((frame for frame in whole if frame[0] > back_s), None) if back_s is not None else None
+    if after is None:
+        return ["# no whole frame after valid's return"]
+    lines = [f"# frames from {before[0]:.9e} s and {after[0]:.9e} s"]
+    for slot in range(measure.SLOTS):
+        reads = [float(np.interp(frame[0] + slot * SLOT_S + measure.READ_NS * 1e-9, waves["time"],
+                                 waves[f"gate{slot}"])) for frame in (before, after)]
+        lines.append(f"{slot} {before[2][slot]:.6e} {after[2][slot]:.6e} {reads[0]:.6e} {reads[1]:.6e}")
+    return lines
 
 
 def read_case(place, case, vdd, keep_waves=True):
@@ -211,6 +226,7 @@ def read_case(place, case, vdd, keep_waves=True):
     waves = load(waves_path, vdd)
     whole = measure.frames(measure.slot_reads(waves["time"], waves["col"], waves["slot"]))
     found, diagnosis = {}, {}
+    rows = ["# slot, COL before and after, its row's gate before and after (V)"]
     since_s = float(waves["time"][0])
     ends = [time for time, _ in case.steps[1:]] + [case.stop]
     for (step_s, volts), label, end_s in zip(case.steps, case.labels(), ends):
@@ -219,7 +235,9 @@ def read_case(place, case, vdd, keep_waves=True):
         until_s = min(end_s, float(waves["time"][-1]))
         found[label], since_s = step_figures(waves, whole, vdd, step_s, volts, since_s, until_s)
         diagnosis[f"{case.name} {label}"] = closes(waves, step_s, until_s)
+        rows += [f"# {case.name} {label}", *row_table(waves, whole, step_s, since_s)]
     write_closes(Path(place) / "closes.txt", diagnosis)
+    Path(place, "rows.txt").write_text("\n".join(rows) + "\n")
     if not keep_waves:
         waves_path.unlink()
     return found

@@ -38,7 +38,8 @@ def write_waves(folder, case, valid, prcal=(), alarm=None, level=None, supply_si
     for at, volts in case.steps:
         supply += supply_sign * volts * np.clip((time - at) / supplystep.RAMP_S, 0.0, 1.0)
     waves = [col, *bits, VDD * high(time, valid), VDD * high(time, [(alarm, None)] if alarm else []),
-             VDD * high(time, prcal), supply, np.full(len(time), 1.1), np.zeros(len(time)), np.zeros(len(time))]
+             VDD * high(time, prcal), supply, np.full(len(time), 1.1), np.zeros(len(time)), np.zeros(len(time)),
+             supply - 0.6, *[np.full(len(time), 0.84)] * measure.SLOTS]
     np.savetxt(folder / supplystep.WAVES, np.column_stack([time, *waves]), fmt="%.10e")
     return folder
 
