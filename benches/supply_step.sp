@@ -78,8 +78,10 @@ cload OUT 0 2p
 
 * ---- solver ---------------------------------------------------------------------------------
 * The figures are tens of millivolts at COL and counts of frames, so the deck keeps ngspice's
-* default reltol and runs on KLU.
-.option klu
+* default reltol and runs on KLU. The floating gates need abstol and chgtol far below their
+* defaults: at 1 pA the data rows' gates drifted against the calibration gate by 1.2 to 1.5 uV/us,
+* some 80 mV at COL over the compared frames.
+.option abstol=1e-15 chgtol=1e-17 klu
 
 .control
 save v(xdut.xanalog.COL) v(slot0) v(slot1) v(slot2) v(slot3) v(slot4) v(valid) v(alarm)

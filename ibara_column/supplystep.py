@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, scanrun
-from .merge_parallel import MergeError, merge_cell
+from .merge_parallel import MergeError, merge_cells
 from .ngspice import ROOT, SimulationError, add_run_arguments, conditions, parse_run_arguments
 
 DECK = ROOT / "benches" / "supply_step.sp"
@@ -326,8 +326,8 @@ def main(argv=None):
         if not args.read_only:
             folder.mkdir(parents=True, exist_ok=True)
             merged = folder / "cells_merged.spice"
-            merged.write_text(merge_cell(Path(args.netlist).read_text(), scanrun.CELL))
-            scanrun.run_side_by_side({name: deck(case, args.header, merged, vdd, temp)
+            merged.write_text(merge_cells(Path(args.netlist).read_text(), scanrun.CELLS))
+            scanrun.run_side_by_side({name: deck(case, Path(args.header).resolve(), merged, vdd, temp)
                                       for name, case in runs.items()}, folder)
         if args.recovery:
             found = {name: recovery(folder / name, case, vdd, keep) for name, case in runs.items()}
