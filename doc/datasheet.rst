@@ -1054,9 +1054,6 @@ is skipped.
        ss_cold, ff_hot; ``make scan-walk`` on commit b7ebd06) against 0.3 mV, while the quiet
        gates move at a rate that accounts for the same walk. The run at a tenth of the
        tolerance (``make scan-solver``) that separates the solver's share had not ended.
-   * - row 16's share through the servo
-     - Not measured by a bench of its own with the continuous window from 244 ns; the scan's
-       quiet slots carry it.
 
 
 14. Verification time
