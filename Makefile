@@ -35,8 +35,9 @@ FLOW_RESULTS:= $(BUILD)/flow/results/sky130hd/sequencer/base
 
 flow: $(FLOW_RESULTS)/6_final.odb
 
+# The stock flow's own make is kept out of this make's job server, which it does not survive.
 $(FLOW_RESULTS)/6_final.odb: rtl/sequencer.sv rtl/clock_gate.sv flow/config.mk flow/constraint.sdc
-	$(PYTHON) flow/flow.py build
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(PYTHON) flow/flow.py build
 
 # ---- drawn core -------------------------------------------------------------
 MAGIC_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -269,6 +269,8 @@ relock after the third automatic pass in a row also fails, ``alarm`` rises and t
 on with ``valid`` low until reset or cal. A relock that comes into range clears the count of
 passes. The range detector's decisions are read on the rising clk edge that ends phase 0 of
 slot 1, 146 ns after the close, and judged one clk later. They are never judged in the fine part.
+At ss_cold a 5 mV supply step brings ``valid`` back within 28 frames with no pass, and a 30 mV
+step requests a pass 18 frames after it (section 12.1).
 
 
 6. Production trim
@@ -1022,9 +1024,55 @@ the coarse window) judge them at every corner.
      - 78.0, 50 kHz
      - 78.1, 74 kHz
 
-A supply step is not yet judged at transistor level: the own row ``supply_step`` is open
-(section 13). The first cut's detector on HOLD could not see one in time (note 30 of
-``doc/failures.rst``).
+12.1 Supply step
+----------------
+
+A step of VDD is judged at ss_cold, where the servo is slowest, by the ``supply_step`` bench.
+The supply reaches the column through 1 Ohm with 1 us edges during a locked scan, in two runs
+side by side. In the first, VDD steps up by 5 mV two frames after ``valid`` and back down 34
+frames later. In the second, it steps up by 30 mV, and once ``valid`` is back after that step's
+pass (programmed to 25 us for the bench), down by 30 mV. The table gives the figures of the
+sign-off run of CI_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Up
+     - Down
+     - Limit
+   * - passes after a 5 mV step
+     - SMALL_UP_PASSES
+     - SMALL_DOWN_PASSES
+     - 0
+   * - frames from a 5 mV step to ``valid``
+     - SMALL_UP_VALID
+     - SMALL_DOWN_VALID
+     - at most 32
+   * - largest row move after a 5 mV step, COL against its level before the step (mV)
+     - SMALL_UP_ROW
+     - SMALL_DOWN_ROW
+     - at most 20
+   * - frames from a 30 mV step to the pass
+     - LARGE_UP_PASS
+     - LARGE_DOWN_PASS
+     - at most 24
+   * - ``alarm`` after a 30 mV step
+     - LARGE_UP_ALARM
+     - LARGE_DOWN_ALARM
+     - low
+
+``valid`` never fell in the locked scan before any of the four steps. A 5 mV step moves COL
+far out of the detector's range (about 0.9 of the step times the column's gain of about 150),
+the coarse relock slews HOLD by about 42 mV (4.6 mV a frame up, 5.9 down), and ``valid`` is back
+within 28 frames with no pass. The rows then differ from the calibration row by about 0.9 times
+the step times their gain times their gm mismatch, about 17 mV sigma at COL for 5 mV with the
+rows' 2.5% gm sigma, until the gates follow V1 over R0 times C; the nominal bench sees only the
+rows' common part. A 30 mV step either way ends in a pass at the coarse part's sixteenth close.
+The pass must then run its full default length, because V1 follows VDD and each data-row gate
+pushes part of its jump onto its electrode, which decays over about 457 us. The recovery through
+the 3.0 ms pass (``make supply-recovery``, every row within 60 mV of 0.9 V once ``valid`` is back)
+is built but has not been run (section 13).
 
 
 13. Open items
@@ -1038,12 +1086,10 @@ is skipped.
 
    * - Item
      - State and reason
-   * - supply_step
-     - The range detector is built, judged at every corner under mismatch and wired into the
-       column, and the sequencer's recovery (relock after two closes out of range, a pass at the
-       coarse part's sixteenth close, ``alarm`` after three failed relocks) is checked in the
-       logic bench. The own row ``supply_step`` (VDD stepped by 5 mV and 30 mV both ways during a
-       locked scan at ss_cold) and its make target through the 3.0 ms pass are not built yet.
+   * - supply recovery
+     - ``make supply-recovery`` (30 mV up and down at ss_cold through the default 3.0 ms pass,
+       every row within 60 mV of 0.9 V once ``valid`` is back) is built. Its two runs of about
+       3.5 ms of the whole column, some 110 CPU-minutes each, have not been run.
    * - COL trunk
      - The wiring on COL reads 50.1 fF at ss_cold against the trunk's 50 fF, 32.5 fF of it at
        the cascodes' own drain strips and risers and 17.6 fF on the trunk itself (``make

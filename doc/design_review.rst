@@ -264,7 +264,8 @@ section 6 of the datasheet and in the README's results table, which name their r
 The landed column was read with its netlists, extraction, pending list and a clean-clone CI run,
 and worked through with independent stop-mode and servo decks. Its findings (D1 to D7) and those
 of a second pass over the revised plan (E1 to E5) are listed below with their fix and cover.
-Findings on the supply step are covered by the own row ``supply_step``, which is open.
+Findings on the supply step are covered by the own rows ``supply_step_*`` at ss_cold and by the
+logic bench; the recovery through the 3.0 ms pass is a make target that has not been run.
 
 .. list-table::
    :header-rows: 1
@@ -284,8 +285,9 @@ Findings on the supply step are covered by the own row ``supply_step``, which is
        start a coarse relock, a coarse part out of range at its sixteenth close starts a pass,
        three failed relocks raise ``alarm``.
      - ``range_detector`` block bench and own rows ``range_hi``, ``range_lo`` (5 seeds, every
-       corner); ``logic`` bench and its fault ``give_up_in_range``; own row ``supply_step``
-       open
+       corner); ``logic`` bench and its fault ``give_up_in_range``; ``supply_step`` bench at
+       ss_cold (own rows ``supply_step_small_*``: no pass and ``valid`` back within 28 frames
+       after 5 mV; ``supply_step_large_*``: a pass 18 frames after 30 mV, ``alarm`` low)
    * - D2
      - The relock's full-slot window locks HOLD about 20 mV at OUT away from the continuous
        window, whose 49 ns correct 1/25 of the error a frame at ss_cold, so the column walks
@@ -330,19 +332,22 @@ Findings on the supply step are covered by the own row ``supply_step``, which is
        walk off.
      - row failing (supply_step, scan's walk)
      - Eight in-range closes end the coarse part, then ten fine frames.
-     - ``scan`` (walk after ``valid``); ``supply_step`` open
+     - ``scan`` (walk after ``valid``); ``supply_step`` 5 mV up and down (``valid`` back within
+       28 frames, rows within 9.3 mV at COL)
    * - E2
      - Whether a 30 mV step ends in a pass depends on the coarse slew; a step down is beyond
        the leg's reach.
      - row at risk
      - Frame limit of 16 closes (at most about 150 mV of HOLD at ff_hot's 9.6 mV a window).
-     - ``servo_frame`` (own row ``servo_slew``); ``supply_step`` open
+     - ``servo_frame`` (own row ``servo_slew``); ``supply_step`` 30 mV up and down (a pass
+       18 frames after each step)
    * - E3
      - A short pass after a supply step leaves every data row 65 to 100 mV off.
      - wrong figure, CI aim missed
      - CI rows stop at the pass request; the recovery through the 3.0 ms pass is a make target
        outside CI.
-     - ``supply_step`` and its make target, open
+     - ``supply_step`` stops at the pass request; ``make supply-recovery`` is built and has not
+       been run
    * - E4
      - The plan's CI levers lengthen the scan.
      - CI aim missed

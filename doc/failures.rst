@@ -489,3 +489,18 @@ step after a clock event had already been passed to Icarus, which cannot step ba
 Fix: none kept. The clock is the analog pulse source again, and the scan's cost was cut by its
 length instead (one walk frame before the first step in CI, the 64-frame walk in ``make
 scan-walk``).
+
+37. Rows moved by the solver after a supply step
+================================================
+
+The first run of the ``supply_step`` bench at ss_cold read the rows 80.4 mV (step up) and
+36.6 mV (step down) at COL from their levels before a 5 mV step, once ``valid`` was back, while
+the calibration row came back within 0.5 mV. The data rows' gates drifted against the
+calibration row's gate by 1.2 to 1.5 uV/us in the locked scan before the step as well as after
+it, while their electrodes stayed within 3 uV, and each row's move followed its gate at about
+270 mV at COL per mV. The deck ran at ngspice's default abstol (1 pA) and chgtol, which leave a
+floating gate's charge to the solver (note 25).
+
+Fix: the deck runs at abstol 1e-15 and chgtol 1e-17, as the scan does, and records the gates
+with COL. The same bench then read 9.3 mV (up) and 2.4 mV (down) against 20 mV, at about 1.45
+times the CPU time.

@@ -92,6 +92,17 @@ for the plots).
 
 ## Commands
 
+On a fresh machine with the tools above, two commands cover the main job and the tests. Each
+installs what it uses (apt packages and the Python packages from PyPI) and needs no HOME of its
+own.
+
+| Command | What it does | Time in a fresh clone, empty HOME |
+|---|---|---|
+| `bash tools/scan-tt` | Builds the leaf cells, the drawn core and the sequencer, and runs the scan at tt, printing its figures (rows passing, gain, quiet-slot moves, walk, CPU time). | 32 min (commit 880a66a, with six other whole-column runs beside it) |
+| `bash .ci/run` | The tests: builds everything, runs pytest and both sign-offs, prints the logs, the CPU time by bench and `signoff/pending`. | CI_TIME (commit 880a66a) |
+
+The other commands, once those have run:
+
 | Command | What it does |
 |---|---|
 | `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the scan bench at tt (`signoff sim signoff/column.toml scan --corner tt`): one ngspice run of `benches/scan.sp` from reset through both step phases. |
