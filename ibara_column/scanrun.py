@@ -11,8 +11,8 @@
 # step reached its window.
 #
 # The walk between valid and the first step is printed whole and split into the
-# part that the rows' own gates carry (their charge drifting, which the servo
-# cannot see) and the rest, the column's. In CI the walk spans one or two frames,
+# part that the rows' gates carry against the calibration row's gate (their
+# charge drifting, which the servo cannot see) and the rest, the column's. In CI the walk spans one or two frames,
 # to keep the run short; make scan-walk runs 64 frames at every corner.
 #
 # rows_ok is the specification's reading: a stepped row passes with 40 dB or
@@ -183,10 +183,11 @@ def phase(time, whole, gates, step_s, after_frames, run):
 def walk_split(time, whole, gates, valid_s, even_s, phases):
     """The walk between valid and the even step split into the rows' own gates and the column (V at OUT).
 
-    A slot's move is its gate's move times its row's gain from gate to OUT, as its own step phase
-    measured it (signed; the calibration row, which has no step, takes the rows' mean), plus what the
-    column itself adds. Returns (largest gate part, largest column part) over the 17 slots: a walk that
-    the gates carry is their charge drifting, which the servo does not see, not the column's."""
+    The servo holds the calibration slot, so a drift common to every gate is taken out through HOLD,
+    and a row keeps its gate's move against the calibration row's: its gain from gate to OUT, as its
+    own step phase measured it (signed), times its gate's move, less the calibration row's (which has
+    no step and takes the rows' mean gain). The rest of a slot's move is the column's, the calibration
+    slot's own move among it. Returns (largest gate part, largest column part) over the 17 slots."""
     (first, _, before), (second, _, after) = measure._frame_after(whole, valid_s), measure._frame_before(whole, even_s)
     moved = [b - a for a, b in zip(gate_levels(time, gates, first), gate_levels(time, gates, second))]
     gains = {}
@@ -197,7 +198,7 @@ def walk_split(time, whole, gates, valid_s, even_s, phases):
                 raise measure.MeasureError(f"row {row}'s gate did not move with its step")
             gains[row] = (found["after"][row] - found["before"][row]) / gate_move
     mean = float(np.mean(list(gains.values())))
-    gate_part = [gains.get(slot, mean) * moved[slot] for slot in range(measure.SLOTS)]
+    gate_part = [gains.get(slot, mean) * moved[slot] - mean * moved[0] for slot in range(measure.SLOTS)]
     column_part = [(b - a) - part for a, b, part in zip(before, after, gate_part)]
     return max(abs(part) for part in gate_part), max(abs(part) for part in column_part)
 

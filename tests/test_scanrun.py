@@ -103,32 +103,43 @@ def test_walk_is_read_between_valid_and_the_first_step(tmp_path):
     assert still["walk_mv"] < 1e-6
 
 
-def stepped_gate(drift_v_per_frame=0.0):
+def stepped_gate(drift_v_per_frame=0.0, calibration_drift_v_per_frame=0.0):
     """Each row's gate: its own step (+-1 mV) in its phase, plus a drift from valid on."""
     even, odd = scanrun.steps_mv("even"), scanrun.steps_mv("odd")
 
     def gate(time, row):
         stepped = 1e-3 * (even.get(row, 0) * (time > EVEN) + odd.get(row, 0) * (time > ODD))
-        return 0.84 + stepped + drift_v_per_frame * max(time - VALID, 0.0) / FRAME
+        rate = calibration_drift_v_per_frame if row == 0 else drift_v_per_frame
+        return 0.84 + stepped + rate * max(time - VALID, 0.0) / FRAME
     return gate
 
 
-def drifting_column(gate_drift_v_per_frame, out_per_gate=150.0, walk_mv=0.0):
-    """column() whose slots also follow their gates' drift at out_per_gate (150 is the rows' own gain)."""
+def drifting_column(gate_drift_v_per_frame, out_per_gate=150.0, walk_mv=0.0, calibration_drift_v_per_frame=0.0):
+    """column() whose data slots also follow their gates' drift against the calibration gate's at
+    out_per_gate (150 is the rows' own gain), as the servo holds the calibration slot."""
     base = column(leak_mv=0.0, drift_mv=0.0, walk_mv=walk_mv)
 
     def level(start, slot):
-        return base(start, slot) + out_per_gate * gate_drift_v_per_frame * max(start + slot * SLOT - VALID, 0.0) / FRAME
+        rate = 0.0 if slot == 0 else gate_drift_v_per_frame - calibration_drift_v_per_frame
+        return base(start, slot) + out_per_gate * rate * max(start + slot * SLOT - VALID, 0.0) / FRAME
     return level
 
 
 def test_walk_carried_by_the_gates_is_not_the_columns(tmp_path):
-    # gates drift 2 uV a frame; OUT follows at the rows' gain of 150: the walk is all the gates'
+    # data gates drift 2 uV a frame; OUT follows at the rows' gain of 150: the walk is all the gates'
     figures, _ = scanrun.read_run(write_run(tmp_path, drifting_column(2e-6), gate=stepped_gate(2e-6)), VDD)
     frames = figures["walk_frames"]
     assert figures["walk_mv"] == pytest.approx(0.3 * frames, rel=0.1)
     assert figures["walk_gates_mv"] == pytest.approx(figures["walk_mv"], rel=0.02)
     assert figures["walk_column_mv"] < 0.02 * figures["walk_mv"]
+
+
+def test_drift_common_with_the_calibration_gate_is_nobodys(tmp_path):
+    # every gate drifts alike and the servo holds OUT: no walk, and neither part is charged with it
+    figures, _ = scanrun.read_run(write_run(tmp_path, drifting_column(2e-6, calibration_drift_v_per_frame=2e-6),
+                                            gate=stepped_gate(2e-6, calibration_drift_v_per_frame=2e-6)), VDD)
+    assert figures["walk_mv"] < 1e-6
+    assert figures["walk_gates_mv"] < 0.01 and figures["walk_column_mv"] < 0.01
 
 
 def test_walk_of_the_column_with_still_gates_is_the_columns(tmp_path):

@@ -98,8 +98,8 @@ own.
 
 | Command | What it does | Time in a fresh clone, empty HOME |
 |---|---|---|
-| `bash tools/scan-tt` | Builds the leaf cells, the drawn core and the sequencer, and runs the scan at tt, printing its figures (rows passing, gain, quiet-slot moves, walk, CPU time). | 32 min (commit 880a66a, with six other whole-column runs beside it) |
-| `bash .ci/run` | The tests: builds everything, runs pytest and both sign-offs, prints the logs, the CPU time by bench and `signoff/pending`. | CI_TIME (commit 880a66a) |
+| `bash tools/scan-tt` | Builds the leaf cells, the drawn core and the sequencer, and runs the scan at tt, printing its figures (rows passing, gain, quiet-slot moves, walk, CPU time). | 32 min (commit 33080dd, with six other whole-column runs beside it) |
+| `bash .ci/run` | The tests: builds everything, runs pytest and both sign-offs, prints the logs, the CPU time by bench and `signoff/pending`. | CI_TIME (commit f50ab84) |
 
 The other commands, once those have run:
 
@@ -108,12 +108,15 @@ The other commands, once those have run:
 | `make sim` | Netlists the leaf cells, draws the core, compiles the sequencer and runs the scan bench at tt (`signoff sim signoff/column.toml scan --corner tt`): one ngspice run of `benches/scan.sp` from reset through both step phases. |
 | `make bench BENCH=gain CORNER=ff_hot` | Runs one bench at one corner. |
 | `make flow` | Takes the sequencer through the kit's stock OpenROAD flow on sky130hd into `build/flow/` (`flow/flow.py build`, two OpenROAD threads, about 4 minutes). `make all` includes it. |
-| `make test` | Builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/` side by side (logs in `build/logs/`), prints the logs and `signoff/pending`. |
+| `make test` | Builds everything from source with pytest beside the builds (`make -j4`), then runs `signoff run` on every configuration in `signoff/` side by side (logs in `build/logs/`), prints the logs, the ngspice CPU time by bench and `signoff/pending`. |
 | `make column-load CORNER=ss_cold` | Prints where COL's capacitance comes from in the extracted core, by part, and row 1's coupling to the other gates. |
 | `make trim` | Runs the production trim at tt. `python -m ibara_column.trim --header H --netlist N` runs it on any header and netlist. |
 | `make crossings` | Runs each block's shortest bench at the six crossings of `crossings/crossings.toml` (outside CI). |
 | `make trim-seeds` | Runs the production trim over 50 mismatch seeds at tt and counts the row codes that end at 0 or 31 (outside CI). |
 | `make gain-mismatch` | Runs every row's gain under mismatch at ff_hot, five seeds (outside CI). |
+| `make scan-walk` | Runs the scan at every corner with 64 frames between `valid` and the first step, and prints the walk with its split into the rows' gates and the column (outside CI). |
+| `make scan-solver` | Runs the scan at ss_cold at a tenth of its reltol on ngspice's own sparse solver, for the solver's share (outside CI). |
+| `make supply-recovery` | Runs the 30 mV supply steps up and down at ss_cold through the default 3.0 ms pass and prints every row against 0.9 V once `valid` is back (outside CI, about 110 CPU-minutes a run). |
 | `make recording` | Runs the model bench at tt and scans the synthetic recording of `tests/cases/recording.json` through all sixteen rows, drawing `doc/plots/recording.png`. |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
