@@ -312,10 +312,13 @@ its Magic extraction and the other blocks from their schematics, with junction a
 device; "merged" is the same extraction with its parallel fingers merged into one device each
 (section 7.1); "model" is the Python model of section 8 with its parameters from block
 simulations at the corner. Mismatch rows use the sign-off command's fixed seeds. Every figure
-in the table comes from the CI run of commit 2525bbd (clean clone, empty HOME,
+in the table comes from the CI run of commit f50ab84 (clean clone, empty HOME,
 ``CI=true bash .ci/run``, 2026-12-24, exit 0; column and column_core SIGNOFF PASS, the three
 planted faults of ``column.toml`` and the layout fault caught). The own rows of the range
-detector, the servo's correction and slew and the pseudo-resistor bias loop are in section 12.
+detector, the servo's correction and slew, the pseudo-resistor bias loop and the supply step are
+in section 12. The own row ``servo_row16_share`` (model) reads 0.020%, 0.037% and 0.008% at tt,
+ss_cold and ff_hot against 0.05%: row 16's residual, with tau_col of 39.0, 42.2 and 34.9 ns,
+averaged over the continuous window, which opens 293 ns after the calibration row's early select.
 
 .. list-table::
    :header-rows: 1
@@ -333,140 +336,140 @@ detector, the servo's correction and slew and the pseudo-resistor bias loop are 
      - 44.94
      - 42.10
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - noise (``noise.vn_uvrms``), input-referred, 10 Hz to 10 kHz, ``.noise``
      - at most 10 uVrms (stretch 6)
      - 4.76
      - 4.44
      - 5.16
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - low_corner (``lowcorner.fl_hz``)
      - at most 2 Hz
      - 0.0071
      - 0.0031
      - 0.0166
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - settling (``settle.err_mv``), 340 ns after a select, 260 to 284 mV step
      - at most 2 mV
      - 0.15
      - 0.17
      - 0.12
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - dc_after_trim (``trim.dev_mv``), trimmed at tt, run at 0 and 60 C, 1.7 and 1.9 V, 5 seeds
      - at most 60 mV
-     - 46.3 (worst)
+     - 46.4 (worst)
      -
      -
      - extracted, mismatch
-     - CI 2525bbd
+     - CI f50ab84
    * - gain_sigma (``gainspread.sigma_db``), 10 seeds
      - at most 0.5 dB
      - 0.206 (worst)
      -
      -
      - extracted, mismatch
-     - CI 2525bbd
+     - CI f50ab84
    * - power (``power.p_uw``), scanning, OUT into 2 pF, IREF at VDD
      - at most 260 uW
      - 213.1 (analog 177.6, sequencer 35.6)
      -
      -
      - extracted; sequencer from its routed netlist
-     - CI 2525bbd
+     - CI f50ab84
    * - crosstalk_stretch (``crosstalk.isolation_db``), previous row's settling residual
      - at least 40 dB (stretch)
      - 67.4
      - 65.2
      - 76.8
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - scan (``scan.rows_ok``), each phase 12 frames after +-1 mV steps on the even and then the odd rows
      - 16 rows
-     - 16 (worst move 0.42%)
-     - 16 (0.38%)
-     - 16 (0.30%)
+     - 16 (worst move 0.41%)
+     - 16 (0.36%)
+     - 16 (0.29%)
      - merged
-     - CI 2525bbd
+     - CI f50ab84
    * - modes (``modes.passed``)
      - 6
      - 6
      -
      -
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - servo_stability (``servo_loop.pm_deg``), window open
      - at least 60 deg
      - 72.5
      - 69.1
      - 75.1
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - startup (``startup.lock_us``), supply ramp under reset
      - at most 100 us
      - 34.1
      - 43.2
      - 35.6
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - startup_ready (``startup.ready_us``), through the 3.0 ms pass
      - at most 4000 us
      - 3050.5
      - 3050.5
      - 3050.5
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - model_gain (``model.gain_err_db``), model against gain.sp
      - at most 0.5 dB
      - 0.067
      - 0.084
      - 0.054
      - model and extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - logic_failures, logic_cycles, logic_reset (``logic.*``)
      - 0, at least 10,000, 0
      - 0, 64122, 0
      -
      -
      - RTL in Icarus
-     - CI 2525bbd
+     - CI f50ab84
    * - flow_drc, flow_setup, flow_hold (``flow.*``), slow and fast with a 5% derate
      - 0, at least 0 ns, at least 0 ns
      - 0, 0.351, 0.106
      -
      -
      - routed sequencer
-     - CI 2525bbd
+     - CI f50ab84
    * - own row pseudo_r_cal, pseudo_r_row8 (``pseudo_r.*``), stop mode, gmin 1e-15 S
      - 0.3 to 10 TOhm
      - 1.90
      - 3.80
      - 0.91
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
    * - own rows long_stop_col, long_stop_gain (``long_stop.*``), 100 ms stop, 3 seeds
      - at most 20 mV, at least 40 dB
      -
      -
      - 3.92 mV, 41.93 dB (worst)
      - extracted, mismatch
-     - CI 2525bbd
+     - CI f50ab84
    * - own row trim_step (``model.trim_step_mv``), DAC step at COL
      - 16 to 20 mV
      - 18.8
      - 19.5
      - 17.6
      - model from block simulations
-     - CI 2525bbd
+     - CI f50ab84
    * - core_gain (``core_gain.gain_db``, ``signoff/column_core.toml``), core alone, electrode to COL
      - at least 40 dB
      - 44.62
      - 45.82
      - 43.14
      - extracted
-     - CI 2525bbd
+     - CI f50ab84
 
 The rows' offsets before trim were 68 to 97 mV sigma over the five seeds, and 3.2 to 6.1 mV after
 it. Two longer runs outside CI are make targets whose results are recorded here: over 50 seeds
@@ -477,14 +480,18 @@ ff_hot read between 41.57 and 42.47 dB (``make gain-mismatch``, commit ebf8aa0).
 --------
 
 The scan bench runs the whole column with its sequencer once at each corner, from the reset
-state through a 25 us pass, the release and both parts of the relock, on the extracted core with
-its parallel fingers merged (108 devices in place of 742). Eight frames after ``valid`` the even
-rows' electrodes step by +-1 mV, and 14 frames later the odd rows'. Each phase is compared in the
-last whole frame before its step and the first one 12 frames after it, which is more than
-4/alpha at the continuous window's correction of 0.31 to 0.35. The bench also prints the column's
-walk between ``valid`` and the first step, and the quiet rows' gate moves over the compared
-frames (``quiet_gate_uv``), which hold the solver's and the drawn coupling's share. The run
-takes 26 to 29 CPU-minutes at reltol 1e-4 with KLU.
+state through a 25 us pass, the release and both parts of the relock, on the extracted core and
+the other cells with their parallel instances merged into one device each (349 devices in
+place of 411 with only the core's fingers merged). One frame after ``valid`` the even rows' electrodes step by +-1 mV, and 14 frames
+later the odd rows'. Each phase is compared in the last whole frame before its step and the first
+one that starts 12 frames after it, 13 frames after the step, more than 4/alpha at the
+continuous window's smallest correction of 0.315. The bench prints the walk between ``valid`` and
+the first step, split into the part that the rows' gates carry against the calibration row's
+gate and the rest, the column's, and the quiet rows' gate moves over the compared frames
+(``quiet_gate_uv``, 2.3 to 3.0 uV in the CI of commit f50ab84), which hold the solver's and the
+drawn coupling's share. A run takes 21 to 23 CPU-minutes at reltol 1e-4 with KLU (CI of commit
+f50ab84), 24 minutes of wall time beside the rest of the sign-off. The solver's share is
+section 13's.
 
 7.2 Curves
 ----------
@@ -1032,7 +1039,7 @@ The supply reaches the column through 1 Ohm with 1 us edges during a locked scan
 side by side. In the first, VDD steps up by 5 mV two frames after ``valid`` and back down 34
 frames later. In the second, it steps up by 30 mV, and once ``valid`` is back after that step's
 pass (programmed to 25 us for the bench), down by 30 mV. The table gives the figures of the
-sign-off run of CI_COMMIT.
+sign-off run of the CI of commit f50ab84 (46.5 CPU-minutes for the two runs).
 
 .. list-table::
    :header-rows: 1
@@ -1042,24 +1049,24 @@ sign-off run of CI_COMMIT.
      - Down
      - Limit
    * - passes after a 5 mV step
-     - SMALL_UP_PASSES
-     - SMALL_DOWN_PASSES
+     - 0
+     - 0
      - 0
    * - frames from a 5 mV step to ``valid``
-     - SMALL_UP_VALID
-     - SMALL_DOWN_VALID
+     - 27.98
+     - 26.98
      - at most 32
    * - largest row move after a 5 mV step, COL against its level before the step (mV)
-     - SMALL_UP_ROW
-     - SMALL_DOWN_ROW
+     - 9.30
+     - 2.44
      - at most 20
    * - frames from a 30 mV step to the pass
-     - LARGE_UP_PASS
-     - LARGE_DOWN_PASS
+     - 18.10
+     - 18.22
      - at most 24
    * - ``alarm`` after a 30 mV step
-     - LARGE_UP_ALARM
-     - LARGE_DOWN_ALARM
+     - low
+     - low
      - low
 
 ``valid`` never fell in the locked scan before any of the four steps. A 5 mV step moves COL
@@ -1096,20 +1103,33 @@ is skipped.
        column-load``, commit 972d87f). C_col in all is 177 fF against 0.19 pF, and tau_col
        42.2 ns at ss_cold against 45 ns.
    * - scan walk over 64 frames
-     - Over 65 frames after ``valid`` the column walks by 0.81, 1.09 and 0.52 mV at OUT (tt,
-       ss_cold, ff_hot; ``make scan-walk`` on commit b7ebd06) against 0.3 mV, while the quiet
-       gates move at a rate that accounts for the same walk. The run at a tenth of the
-       tolerance (``make scan-solver``) that separates the solver's share had not ended.
-
+     - Over 65 frames after ``valid`` the rows walk by 0.79, 1.11 and 0.51 mV at OUT (tt,
+       ss_cold, ff_hot; ``make scan-walk`` on commit d2a7405, rows_ok 16 at every corner) against
+       0.3 mV, while the calibration slot, which the servo holds, moves by 0.004, 0.023 and
+       0.013 mV. Over the first 130 us of the scan deck at tt, the data rows' gates drift
+       against the calibration row's gate by up to 0.10 uV a frame at reltol 1e-4 and up to
+       0.09 uV a frame at 1e-5, which at a gain of about 158 gives the walk, so the tolerance
+       does not set it. Its cause is not settled: through R0 of 1.9 to
+       3.8 TOhm it would need about a volt across the pseudo-resistor. The split of the walk
+       against the calibration gate (``walk_gates_mv``, ``walk_column_mv``) came after that run
+       and has not been run over 64 frames.
+   * - solver's share of the scan
+     - The scan at ss_cold at a tenth of its tolerance (reltol 1e-5 on the sparse solver,
+       ``make scan-solver`` on commit d2a7405, 80 CPU-minutes) moves the quiet slots by up to
+       0.107% (even phase) and 0.134% (odd phase) of the smallest stepped change less than the
+       CI run at reltol 1e-4 with KLU, against 0.1%. Its worst quiet-slot moves are 0.275% and
+       0.188% against 0.365% and 0.294%, with every row passing in both. A tighter tolerance in CI
+       does not fit the CPU budget, and KLU stops at 3e-5 (failure note 34).
 
 14. Verification time
 =====================
 
-The clean-clone CI run of commit 2525bbd (empty HOME, ``CI=true bash .ci/run``, 2026-12-24, exit 0)
-took 44 min 45 s on an 8-core machine, with four lower-priority whole-column runs beside it, and
-257 CPU-minutes in all. ``make test`` ends by printing the ngspice CPU time of every sign-off run
-by bench (``ibara_column/cputime.py``), which the table below copies. Both figures are over the
-budget of 30 minutes on 8 cores and 200 CPU-minutes of simulation.
+The clean-clone CI run of commit f50ab84 (empty HOME, ``CI=true bash .ci/run``, 2026-12-24, exit 0)
+took 47 min 10 s on an 8-core machine, with four lower-priority whole-column runs of ``make
+scan-walk`` and ``make scan-solver`` beside it for part of that time, and 182.4 CPU-minutes of ngspice in the runs whose
+logs carry a total. The CPU time is within the budget of 200 CPU-minutes; the wall time is over
+the 30 minutes. ``make test`` ends by printing the ngspice CPU time of every sign-off run by
+bench (``ibara_column/cputime.py``), which the table below copies.
 
 .. list-table::
    :header-rows: 1
@@ -1117,45 +1137,51 @@ budget of 30 minutes on 8 cores and 200 CPU-minutes of simulation.
    * - Bench
      - ngspice CPU time (min)
    * - scan, three corners
-     - 102.1
-   * - trim, four supply and temperature points, five seeds
-     - 54.9
+     - 69.0
+   * - supply_step, two runs at ss_cold
+     - 46.5
+   * - trim, four supply and temperature points, five seeds, one trim a seed
+     - 17.0
    * - modes
-     - 28.1
+     - 9.1
    * - range_detector, three corners, five seeds
-     - 10.0
-   * - long_stop, three seeds
-     - 7.8
-   * - core_gain (``column_core.toml``)
-     - 7.1
-   * - gainspread, ten seeds
      - 6.7
-   * - power
-     - 4.1
-   * - crosstalk
-     - 4.1
+   * - core_gain (``column_core.toml``)
+     - 6.6
+   * - long_stop, three seeds
+     - 6.2
+   * - gainspread, ten seeds
+     - 4.9
    * - settle
-     - 3.2
-   * - startup
-     - 2.1
+     - 3.6
+   * - crosstalk
+     - 2.9
+   * - power
+     - 2.2
    * - gain
-     - 1.7
+     - 1.9
+   * - startup
+     - 1.8
    * - model
-     - 1.6
+     - 1.4
    * - servo_frame
-     - 1.2
+     - 1.4
    * - planted fault double_lsb
-     - 1.2
+     - 1.3
    * - prbias_loop
      - 0.1
    * - total of the benches above
-     - 235.9
+     - 182.4
 
 The logs of noise, lowcorner, pseudo_r and servo_loop, of the planted faults short_legs and
 give_up_in_range, and of the logic and flow benches carry no ngspice total, so they are not in
-the table, and their CPU time was not measured. The stock flow's build before the sign-off took
-217 s.
+the table. The stock flow's build took 192 s, beside pytest.
 
-The scan runs set the wall time: each is one run of about 430 us of the whole column at reltol
-1e-4 with KLU, 30 to 34 CPU-minutes under the CI's load (26 to 29 with fewer runs beside it).
-
+The sign-off starts its benches in the order of the locked rows, so the scan starts first and
+ends 24 minutes in, while the supply-step bench, whose rows are the column's own, starts 17
+minutes in, after the locked rows' benches, and its two runs of about 23 CPU-minutes each end 41
+minutes in. That order sets the wall time. This is the second recorded attempt at the budget:
+the first (commit 2525bbd) took 44 min 45 s and 235.9 CPU-minutes; the second cut the scan's
+walk to one frame, merged every cell's parallel instances in the scan and modes runs, ran modes
+at the scan's xtrtol of 7, which the deck bench lacked, made one trim a seed
+for its four supply and temperature points, and shortened the range detector's ramps.

@@ -351,9 +351,11 @@ logic bench; the recovery through the 3.0 ms pass is a make target that has not 
    * - E4
      - The plan's CI levers lengthen the scan.
      - CI aim missed
-     - Continuous correction near 0.35 to 0.39, both step phases in one run, comparisons 12
-       frames after each step, KLU.
-     - ``scan`` at every corner; the CPU time table of ``make test``
+     - Continuous correction near 0.35 to 0.39, both step phases in one run, comparisons 13
+       frames after each step, KLU, one walk frame in CI, every cell's parallel instances
+       merged in the scan and modes runs, one trim a seed.
+     - ``scan`` at every corner; the CPU time table of ``make test``: 182.4 CPU-minutes and
+       47 min 10 s in the CI of commit f50ab84 (wall time over budget, datasheet section 14)
    * - E5
      - C_col cannot reach 0.19 pF with the drains and the trunk as drawn.
      - row at risk

@@ -27,7 +27,7 @@ row, and a native follower drives 2 pF. A SystemVerilog sequencer scans seventee
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 2525bbd (empty HOME,
+The figures below come from the clean-clone CI run of commit f50ab84 (empty HOME,
 `CI=true bash .ci/run`, 2026-12-24, exit 0): column SIGNOFF PASS and column_core SIGNOFF PASS,
 with every planted fault caught. column_core is simulated from its Magic extraction and the other
 blocks from their schematics, with junction areas on every device; the scan uses the same
@@ -42,11 +42,13 @@ judges.
 | input noise 10 Hz to 10 kHz, `.noise` estimate (uVrms) | <= 10 (stretch 6) | 4.76 | 4.44 | 5.16 | met, stretch met, extracted core |
 | low-frequency corner (Hz) | <= 2 | 0.0071 | 0.0031 | 0.0166 | met, extracted core |
 | settling 340 ns after a select, 260 to 284 mV step (mV) | <= 2 | 0.15 | 0.17 | 0.12 | met, extracted core |
-| column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 46.3 worst | | | met, extracted core |
+| column level after trim, 0 and 60 C, 1.7 and 1.9 V, 5 seeds (mV) | <= 60 | 46.4 worst | | | met, extracted core |
 | row-to-row gain sigma, 10 seeds (dB) | <= 0.5 | 0.206 worst | | | met, extracted core |
 | power while scanning (uW) | <= 260 | 213.1 (analog 177.6, sequencer 35.6) | | | met, extracted core and the routed sequencer |
-| scan: rows passing, each phase compared 12 frames after its step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.42) | 16 (0.38) | 16 (0.30) | met, extracted core with its fingers merged |
-| scan: the column's walk over the 9 frames after `valid` (mV at OUT) | | 0.118 | 0.099 | 0.082 | printed, same runs |
+| scan: rows passing, each phase compared 13 frames after its step (worst quiet-slot move, %) | 16 (under 1) | 16 (0.41) | 16 (0.36) | 16 (0.29) | met, extracted core, every cell's parallel instances merged |
+| scan: walk over the 2 frames after `valid` (mV at OUT) | | 0.022 | 0.018 | 0.014 | printed, same runs |
+| own rows `supply_step_*` at ss_cold: 5 mV up and down (passes, frames to `valid`, row move in mV); 30 mV up and down (frames to the pass, `alarm`) | 0, <= 32, <= 20; <= 24, low | | 0, 27.98, 9.30; 18.22, low | | met, extracted core |
+| own row `servo_row16_share`, model (%) | <= 0.05 | 0.020 | 0.037 | 0.008 | met, model from block simulations |
 | modes: checks passed | 6 | 6 | | | met, extracted core |
 | servo phase margin (deg) | >= 60 | 72.5 | 69.1 | 75.1 | met, extracted core |
 | start-up lock (us) | <= 100 | 34.1 | 43.2 | 35.6 | met, extracted core |
@@ -74,11 +76,15 @@ Runs outside CI, each recorded with its commit: `make trim-seeds` (commit 0dcfed
 code at 0 or 31 in 50 seeds, with the spread after trim 3.2 to 7.6 mV sigma; `make gain-mismatch`
 (commit ebf8aa0) read every row of five seeds at ff_hot between 41.57 and 42.47 dB; `make
 crossings` (commit 0dcfeda) met every budget at the six crossings (datasheet, section 9). These
-three were not repeated on the present core and sequencer. `make scan-walk` (commit b7ebd06) read
+three were not repeated on the present core and sequencer. `make scan-walk` (commit d2a7405) read
 rows_ok 16 at every corner with 65 frames between `valid` and the first step, and a walk of
-0.81, 1.09 and 0.52 mV at OUT over those frames (tt, ss_cold, ff_hot), over the design's 0.3 mV
-over 64 frames (`scan_walk` in `signoff/pending`). `make scan-solver` (the scan at ss_cold at
-reltol 1e-5) was started on the same commit and had not ended when these figures were written.
+0.79, 1.11 and 0.51 mV at OUT over those frames (tt, ss_cold, ff_hot) against the design's 0.3 mV,
+while the calibration slot, which the servo holds, moved by 0.004, 0.023 and 0.013 mV; the rows'
+gates drifting against the calibration row's gate carry the walk (`scan_walk` in
+`signoff/pending`). `make scan-solver` (commit d2a7405, the scan at ss_cold at reltol 1e-5, 80
+CPU-minutes) moved the quiet slots by up to 0.134% of a stepped change less than the CI run,
+over the solver's 0.1% (`scan_solver` in `signoff/pending`). `make supply-recovery` is built and
+has not been run.
 
 ## Tools
 
@@ -99,7 +105,7 @@ own.
 | Command | What it does | Time in a fresh clone, empty HOME |
 |---|---|---|
 | `bash tools/scan-tt` | Builds the leaf cells, the drawn core and the sequencer, and runs the scan at tt, printing its figures (rows passing, gain, quiet-slot moves, walk, CPU time). | 32 min (commit 33080dd, with six other whole-column runs beside it) |
-| `bash .ci/run` | The tests: builds everything, runs pytest and both sign-offs, prints the logs, the CPU time by bench and `signoff/pending`. | CI_TIME (commit f50ab84) |
+| `bash .ci/run` | The tests: builds everything, runs pytest and both sign-offs, prints the logs, the CPU time by bench and `signoff/pending`. | 47 min 10 s (commit f50ab84, the CI run below) |
 
 The other commands, once those have run:
 
@@ -120,15 +126,17 @@ The other commands, once those have run:
 | `make recording` | Runs the model bench at tt and scans the synthetic recording of `tests/cases/recording.json` through all sixteen rows, drawing `doc/plots/recording.png`. |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
-`.ci/run` installs what the tests use and calls `make test`, which ends by printing the
-ngspice CPU time of every sign-off run by bench. The clean-clone run of commit 2525bbd (empty
-HOME, `CI=true bash .ci/run`, 2026-12-24) ended with exit 0 in 44 min 45 s on this 8-core machine,
-with four lower-priority whole-column runs beside it, and used 235.9 CPU-minutes of ngspice in the runs whose logs carry a total (257 CPU-minutes in
-all). Both are over the budget of 30 minutes on 8 cores and 200 CPU-minutes
-of simulation. The runs that set them are the three scan runs (102 CPU-minutes, about 34 each,
-and the longest wall time), the production trim at four supply and temperature points over five
-seeds (55), modes (28), the range detector's 18 runs (10), long stop (8) and gain spread (7).
-On a 2-core machine the run would take about two hours, at CI's limit.
+`.ci/run` installs what the tests use (`.ci/install`) and calls `make test`, which ends by
+printing the ngspice CPU time of every sign-off run by bench. The clean-clone run of commit
+f50ab84 (empty HOME, `CI=true bash .ci/run`, 2026-12-24) ended with exit 0 in 47 min 10 s on this
+8-core machine, with four lower-priority whole-column runs beside it for part of that time, and
+used 182.4 CPU-minutes of ngspice in the runs whose logs carry a total. The CPU time is within the
+budget of 200 CPU-minutes; the wall time is over the 30 minutes on 8 cores. The sign-off starts
+its benches in the order of the locked rows: the three scan runs (69 CPU-minutes) start first and
+end 24 minutes in, while the supply-step bench (46.5 CPU-minutes in two runs), whose rows are the
+column's own, starts 17 minutes in and ends 41 minutes in. This is the second recorded attempt;
+the first (commit 2525bbd) took 44 min 45 s and 235.9 CPU-minutes. The commits after f50ab84
+change only documents, the scan's walk split and `signoff/pending`.
 
 ## Files
 
