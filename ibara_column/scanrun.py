@@ -12,8 +12,9 @@
 #
 # The walk between valid and the first step is printed whole and split into the
 # part that the rows' gates carry against the calibration row's gate (their
-# charge drifting, which the servo cannot see) and the rest, the column's. In CI the walk spans one or two frames,
-# to keep the run short; make scan-walk runs 64 frames at every corner.
+# charge drifting, which the servo cannot see) and the rest, the column's. In
+# CI the walk spans one or two frames, to keep the run short; make scan-walk
+# runs 64 frames at every corner.
 #
 # rows_ok is the specification's reading: a stepped row passes with 40 dB or
 # more in its own slot and every quiet slot moved by under 1% of its change.
@@ -171,11 +172,12 @@ def phase(time, whole, gates, step_s, after_frames, run):
     change = [b - a for a, b in zip(before, after)]
     moved = [b - a for a, b in zip(gates_before, gates_after)]
     stepped = [abs(change[row]) for row in steps]
-    ratios = [abs(change[row] / moved[row]) for row in steps if moved[row] != 0]
+    gains = {row: change[row] / moved[row] for row in steps if moved[row] != 0}
+    ratios = [abs(gain) for gain in gains.values()]
     if not ratios or min(stepped) == 0:
         raise measure.MeasureError(f"the {run} rows' gates or slots did not move with their step")
     quiet = max(abs(moved[row]) for row in range(measure.SLOTS) if row not in steps)
-    return {"run": run, "gain": gain, "leak": leak, "passed": passed, "first": first, "second": second,
+    return {"run": run, "gate_gains": gains, "gain": gain, "leak": leak, "passed": passed, "first": first, "second": second,
             "before": before, "after": after, "gates_before": gates_before, "gates_after": gates_after,
             "quiet_gate_uv": quiet * 1e6, "gate_share": quiet * float(np.mean(ratios)) / min(stepped)}
 
@@ -192,11 +194,10 @@ def walk_split(time, whole, gates, valid_s, even_s, phases):
     moved = [b - a for a, b in zip(gate_levels(time, gates, first), gate_levels(time, gates, second))]
     gains = {}
     for found in phases.values():
-        for row in steps_mv(found["run"]):
-            gate_move = found["gates_after"][row] - found["gates_before"][row]
-            if gate_move == 0:
-                raise measure.MeasureError(f"row {row}'s gate did not move with its step")
-            gains[row] = (found["after"][row] - found["before"][row]) / gate_move
+        missing = set(steps_mv(found["run"])) - set(found["gate_gains"])
+        if missing:
+            raise measure.MeasureError(f"rows {sorted(missing)}' gates did not move with their step")
+        gains |= found["gate_gains"]
     mean = float(np.mean(list(gains.values())))
     gate_part = [gains.get(slot, mean) * moved[slot] - mean * moved[0] for slot in range(measure.SLOTS)]
     column_part = [(b - a) - part for a, b, part in zip(before, after, gate_part)]
