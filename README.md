@@ -135,8 +135,10 @@ budget of 200 CPU-minutes; the wall time is over the 30 minutes on 8 cores. The 
 its benches in the order of the locked rows: the three scan runs (69 CPU-minutes) start first and
 end 24 minutes in, while the supply-step bench (46.5 CPU-minutes in two runs), whose rows are the
 column's own, starts 17 minutes in and ends 41 minutes in. This is the second recorded attempt;
-the first (commit 2525bbd) took 44 min 45 s and 235.9 CPU-minutes. The commits after f50ab84
-change only documents, the scan's walk split and `signoff/pending`.
+the first (commit 2525bbd) took 44 min 45 s and 235.9 CPU-minutes. On a 2-core machine the
+simulations alone need about 91 minutes (182.4 CPU-minutes over two cores, not run there), plus
+about 5 minutes of builds, inside CI's 120 minutes. The commits after f50ab84
+change only documents, the scan's walk split (a printed figure) and `signoff/pending`.
 
 ## Files
 
