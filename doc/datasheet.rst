@@ -27,10 +27,10 @@ follower drives OUT into 2 pF.
 V0, the on-level of the select lines, comes from a flipped voltage follower whose output
 impedance is under 800 Ohm up to 1.3 MHz, so the select charge of each edge leaves no error at
 the read. VPR comes from a loop of three M0 replicas at a fixed current density, which holds
-each pseudo-resistor between 0.8 and 4 TOhm over process, supply and temperature. Each row
-carries a PMOS and an NMOS whose gates are on the row's gate and whose sources and drains are on
-the row driver's ON line, which rises at the select. They cancel the charge that M1's channel
-moves at each select, so a stopped row keeps its level.
+each pseudo-resistor between 0.81 and 4.01 TOhm at the three corners (section 7) and the six
+crossings (section 9). Each row carries a PMOS and an NMOS whose gates are on the row's gate
+and whose sources and drains are on the row driver's ON line, which rises at the select. They
+cancel the charge that M1's channel moves at each select, so a stopped row keeps its level.
 
 The core (seventeen rows with their capacitors, R_col and the legs) is drawn with the kit's
 device generators, in a mirrored order with the calibration row in the middle and a ring of
@@ -166,7 +166,11 @@ The macro has the ports listed below.
 ============
 
 The registers below are written through the configuration port. Reset sets every code to 16 and
-the pass length to 120.
+the pass length to 120. The sequencer compares the pass count with register 17 at every clk, so
+a write during a pass, the one after reset release included, sets that pass's length. Keep the
+default 120 (3.0 ms) for the pass after power-up and after a supply step. A shorter pass leaves
+the data rows far outside 60 mV of 0.9 V, with ``valid`` high, until their electrodes settle
+(section 12.1).
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +224,8 @@ every cal request and every stop exit. A stop request waits until release and re
      - calibration row
      - open
      - low resistance
-     - register 17 times 256 clk
+     - register 17 times 256 clk; keep the default 3.0 ms after power-up and a supply step
+       (section 4)
    * - release
      - none
      - shut
@@ -480,8 +485,8 @@ ff_hot read between 41.57 and 42.47 dB (``make gain-mismatch``, commit ebf8aa0).
 --------
 
 The scan bench runs the whole column with its sequencer once at each corner, from the reset
-state through a 25 us pass, the release and both parts of the relock, on the extracted core and
-the other cells with their parallel instances merged into one device each (349 devices in
+operating point, where every electrode is at rest, through a 25 us pass, the release and both
+parts of the relock, on the extracted core and the other cells with their parallel instances merged into one device each (349 devices in
 place of 411 with only the core's fingers merged). One frame after ``valid`` the even rows' electrodes step by +-1 mV, and 14 frames
 later the odd rows'. Each phase is compared in the last whole frame before its step and the first
 one that starts 12 frames after it, 13 frames after the step, more than 4/alpha at the

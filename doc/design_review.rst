@@ -63,7 +63,8 @@ missing, and the same item stands in ``signoff/pending``.
    * - R5
      - A release 100 us after reset strands the electrode's charge on every data row.
      - fails in operation
-     - The calibration pass lasts 3.0 ms by default and is programmable.
+     - The calibration pass lasts 3.0 ms by default and is programmable; keep the default after
+       power-up and a supply step (datasheet section 4).
      - ``startup`` bench (``ready_us``, a data row read after the 3.0 ms pass).
    * - R6
      - C_H = 2 pF with a 1 uA OTA crosses at the column pole and passes the calibration
