@@ -168,9 +168,9 @@ The macro has the ports listed below.
 The registers below are written through the configuration port. Reset sets every code to 16 and
 the pass length to 120. The sequencer compares the pass count with register 17 at every clk, so
 a write during a pass, the one after reset release included, sets that pass's length. Keep the
-default 120 (3.0 ms) for the pass after power-up and after a supply step. A shorter pass leaves
-the data rows far outside 60 mV of 0.9 V, with ``valid`` high, until their electrodes settle
-(section 12.1).
+default 120 (3.0 ms) for the pass after power-up and after a supply step. A short pass, such as
+one unit, leaves the data rows far outside 60 mV of 0.9 V, with ``valid`` high, until their
+electrodes settle with a time constant of about 457 us (section 12.1).
 
 .. list-table::
    :header-rows: 1
@@ -486,9 +486,10 @@ ff_hot read between 41.57 and 42.47 dB (``make gain-mismatch``, commit ebf8aa0).
 
 The scan bench runs the whole column with its sequencer once at each corner, from the reset
 operating point, where every electrode is at rest, through a 25 us pass, the release and both
-parts of the relock, on the extracted core and the other cells with their parallel instances merged into one device each (349 devices in
-place of 411 with only the core's fingers merged). One frame after ``valid`` the even rows' electrodes step by +-1 mV, and 14 frames
-later the odd rows'. Each phase is compared in the last whole frame before its step and the first
+parts of the relock, on the extracted core and the other cells with their parallel instances
+merged into one device each (349 devices in place of 411 with only the core's fingers merged).
+One frame after ``valid`` the even rows' electrodes step by +-1 mV, and 14 frames later the odd
+rows'. Each phase is compared in the last whole frame before its step and the first
 one that starts 12 frames after it, 13 frames after the step, more than 4/alpha at the
 continuous window's smallest correction of 0.315. The bench prints the walk between ``valid`` and
 the first step, split into the part that the rows' gates carry against the calibration row's
