@@ -1126,9 +1126,23 @@ is skipped.
        CI run at reltol 1e-4 with KLU, against 0.1%. Its worst quiet-slot moves are 0.275% and
        0.188% against 0.365% and 0.294%, with every row passing in both. A tighter tolerance in CI
        does not fit the CPU budget, and KLU stops at 3e-5 (failure note 34).
+   * - CI time
+     - CI aims at 30 minutes on 8 cores and 200 CPU-minutes. The clean-clone run of commit
+       29c330e took 47 min 22 s and 190.8 CPU-minutes; one of commit 876b624, with the same
+       decks, took 59 min 42 s and 243.9 CPU-minutes, about 127 minutes on 2 cores with the
+       builds (not run there). The supply-step bench starts after the locked rows' benches,
+       which sets the wall time; the spread of CPU time between the runs has no cause found.
 
 14. Verification time
 =====================
+
+Two later clean-clone runs, of commits whose decks are those of f50ab84, exited 0 with both
+configurations at SIGNOFF PASS: commit 29c330e (beside the shared lock, 2026-12-25, no other run
+beside it) in 47 min 22 s and 190.8 CPU-minutes of ngspice, and commit 876b624 (in ``/tmp``, where
+the lock check was not applicable) in 59 min 42 s and 243.9 CPU-minutes. The same decks therefore
+vary by 28% in CPU time between runs on this machine, for a cause not looked into, and the
+higher figure is over the budget of 200 CPU-minutes (``ci_time`` in section 13's list). The table
+below is the run of f50ab84.
 
 The clean-clone CI run of commit f50ab84 (empty HOME, ``CI=true bash .ci/run``, 2026-12-24, exit 0)
 took 47 min 10 s on an 8-core machine, with four lower-priority whole-column runs of ``make

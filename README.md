@@ -105,7 +105,7 @@ own.
 | Command | What it does | Time in a fresh clone, empty HOME |
 |---|---|---|
 | `bash tools/scan-tt` | Builds the leaf cells, the drawn core and the sequencer, and runs the scan at tt, printing its figures (rows passing, gain, quiet-slot moves, walk, CPU time). | 32 min (commit 33080dd, with six other whole-column runs beside it) |
-| `bash .ci/run` | The tests: builds everything, runs pytest and both sign-offs, prints the logs, the CPU time by bench and `signoff/pending`. | 47 min 10 s (commit f50ab84, the CI run below) |
+| `bash .ci/run` | The tests: builds everything, runs pytest and both sign-offs, prints the logs, the CPU time by bench and `signoff/pending`. | 47 min 22 s (commit 29c330e, the CI run below) |
 
 The other commands, once those have run:
 
@@ -127,7 +127,18 @@ The other commands, once those have run:
 | `make plots` | Draws the datasheet's plots from the last sign-off run's waveforms (needs matplotlib). `$PYTHON_EXE doc/plots/draw_core.py` draws the core. |
 
 `.ci/run` installs what the tests use (`.ci/install`) and calls `make test`, which ends by
-printing the ngspice CPU time of every sign-off run by bench. The clean-clone run of commit
+printing the ngspice CPU time of every sign-off run by bench. The last clean-clone run, of commit
+29c330e (`../ci-clone` beside `../shared`, empty HOME, `CI=true bash .ci/run`, 2026-12-25, no other
+run beside it), ended with exit 0 in 47 min 22 s on this 8-core machine and used 190.8
+CPU-minutes of ngspice (scan 71.9, supply_step 40.7, trim 20.9), with column and column_core
+SIGNOFF PASS and every planted fault caught. A clean clone of commit 876b624, which differs from
+it only in the datasheet, ran in `/tmp` with no `../shared` beside it (so its lock check was not
+applicable) and took 59 min 42 s and 243.9 CPU-minutes (scan 91.6, supply_step 54.3, trim 28.3),
+also with exit 0. The same decks thus vary by 28% in CPU time between runs on this
+machine; the cause has not been looked into. On a 2-core machine the simulations alone would
+need about 95 minutes at 190.8 CPU-minutes and about 122 at 243.9 (not run there), plus about 5
+minutes of builds, so the 120 minutes of CI hold for the first and not for the second
+(`ci_time` in `signoff/pending`). The clean-clone run of commit
 f50ab84 (empty HOME, `CI=true bash .ci/run`, 2026-12-24) ended with exit 0 in 47 min 10 s on this
 8-core machine, with four lower-priority whole-column runs beside it for part of that time, and
 used 182.4 CPU-minutes of ngspice in the runs whose logs carry a total. The CPU time is within the
@@ -137,8 +148,9 @@ end 24 minutes in, while the supply-step bench (46.5 CPU-minutes in two runs), w
 column's own, starts 17 minutes in and ends 41 minutes in. This is the second recorded attempt;
 the first (commit 2525bbd) took 44 min 45 s and 235.9 CPU-minutes. On a 2-core machine the
 simulations alone need about 91 minutes (182.4 CPU-minutes over two cores, not run there), plus
-about 5 minutes of builds, inside CI's 120 minutes. The commits after f50ab84
-change only documents, the scan's walk split (a printed figure) and `signoff/pending`.
+about 5 minutes of builds. The commits from f50ab84 to 29c330e change only documents, the
+scan's walk split (a printed figure) and `signoff/pending`; the commit after 29c330e changes
+only this README, the datasheet's section 14 and `signoff/pending`.
 
 ## Files
 
